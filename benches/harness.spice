@@ -1,0 +1,42 @@
+* whole-circuit harness: supplies, reference, clock, sequencer and the macro
+
+* supplies with their source resistance
+vavdd avdd_source 0 pwl(0 0 3u {vdd})
+ravdd avdd_source avdd 0.5
+vdvdd dvdd_source 0 pwl(0 0 3u {vdd_logic})
+rdvdd dvdd_source dvdd 0.5
+
+* reference buffer outputs
+vrefp_source vrefp_buffer 0 1.25
+rrefp vrefp_buffer vrefp 200
+crefp vrefp 0 10p
+vrefn_source vrefn_buffer 0 0.25
+rrefn vrefn_buffer vrefn 200
+crefn vrefn 0 10p
+
+* 1 MHz clock from the SoC, 2 ns edges
+vclk clk_source 0 pulse(0 {vdd_logic} 2u 2n 2n 498n 1u)
+rclk clk_source clk 1k
+
+* sequencer in Icarus, reset released once the supplies are up
+vrst rst_n 0 pwl(0 0 4u 0 4.01u {vdd_logic})
+arx [clk rst_n bit] [clk_d rst_n_d bit_d] logic_in
+.model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=100p fall_delay=100p)
+asequencer [clk_d rst_n_d bit_d] [en_d sel1_d sel0_d swap_d] sequencer
+atx [en_d sel1_d sel0_d swap_d] [en_q sel1_q sel0_q swap_q] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=100p t_fall=100p)
+
+* kit output buffers of the logic
+xbuf_en en en_q dvdd 0 sg13g2_buf_1
+xbuf_sel1 sel1 sel1_q dvdd 0 sg13g2_buf_1
+xbuf_sel0 sel0 sel0_q dvdd 0 sg13g2_buf_1
+xbuf_swap swap swap_q dvdd 0 sg13g2_buf_1
+
+* routing to the macro
+cen en 0 20f
+csel1 sel1 0 20f
+csel0 sel0 0 20f
+cswap swap 0 20f
+cbit bit 0 30f
+
+xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma

@@ -1,0 +1,18 @@
+spot-sigma mean of 192 bits through the test input
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/spot_sigma.spice
+.include $ROOT/benches/harness.spice
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim_ctrl.vvp" "+mode=0" "+half=96" "+settle=32"]
+
+* tester drive about the reference common mode
+vtin_p tin_p_source 0 {0.75 + vin_fs / 2}
+rtin_p tin_p_source tin_p 1k
+vtin_n tin_n_source 0 {0.75 - vin_fs / 2}
+rtin_n tin_n_source tin_n 1k
+
+.option method=gear reltol=1e-3 klu
+.control
+save v(en) v(bit)
+tran 5n 240u 0 20n
+.endc
+.end

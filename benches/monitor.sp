@@ -1,0 +1,19 @@
+spot-sigma nMOS monitor code, 128-cycle triangular reading
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/spot_sigma.spice
+.include $ROOT/benches/harness.spice
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim_ctrl.vvp" "+mode=2" "+half=64" "+settle=32"]
+
+vtin_p tin_p_source 0 0.75
+rtin_p tin_p_source tin_p 1k
+vtin_n tin_n_source 0 0.75
+rtin_n tin_n_source tin_n 1k
+
+.option method=gear reltol=1e-3 klu
+.control
+save v(en) v(xdut.mon_n)
+tran 5n 176u 0 20n
+meas tran mon_n_v find v(xdut.mon_n) at=150u
+echo "mon_n_v = $&mon_n_v"
+.endc
+.end

@@ -1,0 +1,130 @@
+ota loop gain and phase margin in the integrating phase
+
+.param vcm_out=1.65
+.param vcm_in=1.85
+
+* supplies and bias
+vavdd avdd 0 {vdd}
+vsense avdd avdd_ota 0
+ven en_h 0 {vdd}
+venb enb_h 0 0
+bib avdd ib i = 2u*(temper+273.15)/300.15
+vrefp vrefp 0 1.25
+vrefn vrefn 0 0.25
+
+xdut avdd_ota 0 ib inp inn outp outn cmfb en_h enb_h ota
+
+* integrating capacitors, probe on the output side
+vdif_p outp fbp dc 0 ac 0
+idif_p 0 fbp dc 0 ac 0
+vdif_n outn fbn dc 0 ac 0
+idif_n 0 fbn dc 0 ac 0
+xci_p inn fbp cap_cmim w=25.8u l=25.8u
+xci_n inp fbn cap_cmim w=25.8u l=25.8u
+cci_p fbp 0 150f
+cci_n fbn 0 150f
+
+* sampling capacitors on the reference, switches on
+rsw_rp inn csr_p 3k
+rsw_rn inp csr_n 3k
+xcs_p csr_p csl_p cap_cmim w=12.9u l=12.9u
+xcs_n csr_n csl_n cap_cmim w=12.9u l=12.9u
+ccs_p csl_p 0 38f
+ccs_n csl_n 0 38f
+rsw_lp csl_p vrefp 3k
+rsw_ln csl_n vrefn 3k
+
+* comparator input, estimate
+ccmp_p outp 0 50f
+ccmp_n outn 0 50f
+* wire load estimate
+cw_p outp 0 20f
+cw_n outn 0 20f
+cw_ip inp 0 10f
+cw_in inn 0 10f
+
+* common-mode feedback capacitors in phase 2, probe at the cmfb input
+xcc_p outp cms cap_cmim w=8.1u l=8.1u
+xcc_n outn cms cap_cmim w=8.1u l=8.1u
+rsw_cp outp crt_p 3k
+rsw_cn outn crt_n 3k
+xcr_p crt_p crb_p cap_cmim w=5.7u l=5.7u
+xcr_n crt_n crb_n cap_cmim w=5.7u l=5.7u
+rsw_bp crb_p cms 3k
+rsw_bn crb_n cms 3k
+ccc_p outp 0 15f
+ccc_n outn 0 15f
+ccr_p crt_p 0 8f
+ccr_n crt_n 0 8f
+vcm_inj cms cmfb dc 0 ac 0
+icm_inj 0 cmfb dc 0 ac 0
+
+* The capacitor charges are not defined at dc, so a large inductor sets
+* them from the outputs. It closes the loops only far below 1 Hz.
+vshift_p inn shift_p {vcm_in-vcm_out}
+vshift_n inp shift_n {vcm_in-vcm_out}
+ldc_p outp shift_p 1e12
+ldc_n outn shift_n 1e12
+bcm cm_drive 0 v = 0.8 + 10*((v(outp)+v(outn))/2 - vcm_out)
+ldc_cm cm_drive cms 1e12
+
+.option method=gear reltol=1e-4
+.save outp outn inp inn fbp fbn cms cmfb vdif_p#branch vcm_inj#branch vsense#branch
+
+.control
+op
+let current_ua = i(vsense)*1e6
+echo "current_ua = $&current_ua"
+
+* differential loop, voltage then current injection
+alter vdif_p ac=1
+alter vdif_n ac=-1
+ac dec 20 10 1g
+let tv = -v(outp)/v(fbp)
+let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
+let divider = (v(inn)-v(inp))/(v(fbp)-v(fbn))
+alter vdif_p ac=0
+alter vdif_n ac=0
+alter idif_p ac=1
+alter idif_n ac=-1
+ac dec 20 10 1g
+let ti = -i(vdif_p)/(1+i(vdif_p))
+let tdif = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(tdif)
+let tph = 180 + 180*ph(tdif)/pi
+* gain at 10 Hz, feedback divider at 100 kHz, both clear of the dc inductors
+let gain_db = db(ac1.gain[0])
+let beta = mag(ac1.divider[80])
+meas ac fdif when tmag=1
+meas ac phase_dif find tph at=fdif
+let pm_deg = phase_dif
+let ugf_mhz = fdif/beta/1e6
+let loop_mhz = fdif/1e6
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_mhz = $&loop_mhz"
+
+* common-mode loop
+alter idif_p ac=0
+alter idif_n ac=0
+alter vcm_inj ac=1
+ac dec 20 10 1g
+let tvc = -v(cms)/v(cmfb)
+alter vcm_inj ac=0
+alter icm_inj ac=1
+ac dec 20 10 1g
+let tic = -i(vcm_inj)/(1+i(vcm_inj))
+let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let tcmag = mag(tcm)
+let tcph = 180 + 180*ph(tcm)/pi
+meas ac fcm when tcmag=1
+meas ac phase_cm find tcph at=fcm
+let cm_pm_deg = phase_cm
+let cm_mhz = fcm/1e6
+let cm_gain_db = db(tcm[0])
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_mhz = $&cm_mhz"
+echo "cm_loop_db = $&cm_gain_db"
+.endc
+.end

@@ -1,0 +1,71 @@
+spot-sigma stress: supply ramp, disabled with the clock running, select changes
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/spot_sigma.spice
+
+* avdd comes up before dvdd
+vavdd avdd_source 0 pwl(0 0 10u {vdd})
+ravdd avdd_source avdd 0.5
+vdvdd dvdd_source 0 pwl(0 0 12u 0 15u {vdd_logic})
+rdvdd dvdd_source dvdd 0.5
+
+vrefp_source vrefp_buffer 0 1.25
+rrefp vrefp_buffer vrefp 200
+crefp vrefp 0 10p
+vrefn_source vrefn_buffer 0 0.25
+rrefn vrefn_buffer vrefn 200
+crefn vrefn 0 10p
+
+* test input at the top of its range
+vtin_p tin_p_source 0 1.3
+rtin_p tin_p_source tin_p 1k
+vtin_n tin_n_source 0 1.2
+rtin_n tin_n_source tin_n 1k
+
+* controls from the SoC at dvdd levels
+vclk clk_source 0 pulse(0 {vdd_logic} 16u 2n 2n 498n 1u)
+rclk clk_source clk 1k
+ven en_source 0 pwl(0 0 30u 0 30.002u {vdd_logic} 140u {vdd_logic} 140.002u 0)
+ren en_source en 1k
+vsel0 sel0_source 0 pwl(0 0 90u 0 90.002u {vdd_logic} 110u {vdd_logic} 110.002u 0 120u 0 120.002u {vdd_logic})
+rsel0 sel0_source sel0 1k
+vsel1 sel1_source 0 pwl(0 0 60u 0 60.002u {vdd_logic} 80u {vdd_logic} 80.002u 0 90u 0 90.002u {vdd_logic} 110u {vdd_logic} 110.002u 0)
+rsel1 sel1_source sel1 1k
+vswap swap_source 0 pwl(0 0 130u 0 130.002u {vdd_logic})
+rswap swap_source swap 1k
+cbit bit 0 30f
+
+xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
+
+.option method=gear reltol=1e-3 klu
+.control
+save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
+tran 5n 150u 0 20n
+
+* every npn13G2 is diode-connected, so VCE is its collector voltage
+meas tran vce_ptat_1 max v(xdut.xbias.e1)
+meas tran vce_ptat_8 max v(xdut.xbias.e8)
+meas tran vce_core_a max v(xdut.xcore.top_a)
+meas tran vce_core_b max v(xdut.xcore.top_b)
+let vce_max_v = vce_ptat_1
+if vce_ptat_8 > vce_max_v
+  let vce_max_v = vce_ptat_8
+end
+if vce_core_a > vce_max_v
+  let vce_max_v = vce_core_a
+end
+if vce_core_b > vce_max_v
+  let vce_max_v = vce_core_b
+end
+
+* sg13_lv monitors
+meas tran lv_mon_n max v(xdut.mon_n)
+meas tran lv_mon_p max v(xdut.mon_p)
+let lv_max_v = lv_mon_n
+if lv_mon_p > lv_max_v
+  let lv_max_v = lv_mon_p
+end
+
+echo "vce_max_v = $&vce_max_v"
+echo "lv_max_v = $&lv_max_v"
+.endc
+.end

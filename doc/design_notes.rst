@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each entry is a failure met during design, with its cause and the fix that stands in the sources.
+
+Sensing core and PTAT generator
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A single rsil of 0.023 of the PTAT resistor in the 1-unit leg left −0.34, +0.31 and +1.30 % of ΔVBE error at −40, 27 and 125 °C, and a retuned rsil of 0.028 still left −0.73 to +0.66 %.
+     - rsil against rppd changes by a factor of 1.60 from −40 to 125 °C, where the kit's excess of NF, VER and RE over (kT/q)·ln 8 changes by 2.74.
+     - An rppd of 0.0040 of the PTAT resistor carrying both currents below an rsil of 0.0545 that only the 1-unit current passes. The rppd term moves the correction down by a temperature-flat amount, which matches the slope (residual below 0.04 % at typical).
+   * - ΔVBE mismatch reached 0.72 % (mean plus 3σ at 125 °C), with most of it from the PTAT current.
+     - The kit gives every npn13G2 instance its own 10 % area factor, so a 1 and 8 pair spreads the unit current by about 5 % (1σ), which scales the 2 to 4 % correction.
+     - Four and 32 repeated npn13G2 in the generator. Mean plus 3σ fell to 0.39 %.
+   * - The generator stayed dead after the supply ramp.
+     - The first start-up latched its sense node, and vbp lagging avdd during the ramp flipped the latch early.
+     - A static comparison of a mirror copy against a 0.1 µA sink in place of the latch.
+   * - The generator settled in a low-current state with the nMOS gates at 0.6 V.
+     - The detector sensed the nMOS gate node, which tripped before the mirror conducted.
+     - The detector senses a copy of the mirror current (gate vbp).
+   * - Start-up took 50 to 60 µs.
+     - The detector saw the injected current itself and throttled the injection near 0.1 µA, which then slewed the 5 pF on vbp slowly.
+     - The decision is taken from a mirror copy against the sink, which the injection does not reach.
+   * - Timestep too small in an npn13G2 at the enable edge.
+     - The long sink pMOS had their gates on enb_h, and their gate area kicked the reference node far below vss.
+     - Gates at vss and a small enable switch below them.
+   * - An emitter node sat at −0.26 V while disabled, and re-enable failed with a timestep error.
+     - A fast pull-down of the nMOS gate node coupled the emitter below vss.
+     - Slow gate pull-down (0.45/5 µm) and small clamps on both emitter nodes.
+   * - Timestep too small in an npn13G2 during a supply ramp with en high at −40 °C.
+     - npn13G2 self-heating stalls ngspice near zero current when cold.
+     - The dvbe bench raises en after the supply is up, with a 0.1 µs maximum step. The start-up bench keeps en with the supply and passes at every corner.
+
+Comparator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - bit stayed high for every input within ±10 mV.
+     - The latch nodes drove the NAND latch directly, and a NAND input loads its node differently in each state, which gave a state-dependent offset above 10 mV.
+     - Two equal inverters on the latch nodes ahead of the NAND latch.
+   * - Offset σ of 5.7 mV from mismatch.
+     - Small input pair (8/1 µm) and short latch devices.
+     - 16/1 µm pair and 1.5 µm long latch devices, 4.4 mV σ.
+
+Clock generator
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The early phases fell only 1.3 ns ahead of the late ones, and cmp rose 1.0 ns after p1.
+     - The delay was too short for the 3 to 8 ns target.
+     - Larger delay.

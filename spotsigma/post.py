@@ -1,0 +1,103 @@
+"""Figures of the whole-circuit benches, from the run folder that signoff gives."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from spotsigma import logic_log
+
+FULL_SCALE_V = 1.0
+CYCLE_NS = 1000.0
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_conversion(folder, mode):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"no simulator log in {folder}")
+    conversion = logic_log.parse(log.read_text(errors="replace"))
+    if conversion.mode != mode:
+        raise SystemExit(f"the logic ran mode {conversion.mode}, expected {mode}")
+    return conversion
+
+
+def read_trace(path):
+    """Two columns from wrdata: time in seconds and one value."""
+    if not path.is_file():
+        raise SystemExit(f"missing trace {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise SystemExit(f"garbled trace {path}")
+    return data[:, 0] * 1e9, data[:, 1]
+
+
+def window_mean(time_ns, value, bit_times_ns):
+    """Mean input over the cycles whose decisions a half counts.
+
+    A decision sampled on a clock edge was made on the input sampled about one
+    and a half cycles earlier, so the window is moved back by that much.
+    """
+    start = bit_times_ns[0] - 1.5 * CYCLE_NS
+    stop = bit_times_ns[-1] - 1.5 * CYCLE_NS
+    inside = (time_ns >= start) & (time_ns <= stop)
+    if inside.sum() < 10:
+        raise SystemExit("the trace does not cover the conversion")
+    return np.trapezoid(value[inside], time_ns[inside]) / (time_ns[inside][-1] - time_ns[inside][0])
+
+
+def function(folder):
+    conversion = read_conversion(folder, mode=1)
+    time_ns, difference = read_trace(folder / "dvbe.txt")
+    first = window_mean(time_ns, difference, conversion.first_times_ns)
+    second = window_mean(time_ns, difference, conversion.second_times_ns)
+    if first <= 0 or second >= 0:
+        raise SystemExit(f"dVBE does not change sign with swap: {first:.5f} V, {second:.5f} V")
+    expected = (first - second) / 2 / FULL_SCALE_V
+    print(f"reading_fs = {conversion.chopped:.6f}")
+    print(f"core_dvbe_fs = {expected:.6f}")
+    print(f"half_offset_fs = {abs((conversion.first_sum + conversion.second_sum) / (2 * conversion.window_sum)):.6f}")
+    print(f"reading_error_fs = {abs(conversion.chopped - expected):.6f}")
+
+
+def mean192(folder, vin_fs):
+    conversion = read_conversion(folder, mode=0)
+    if 2 * conversion.half != 192:
+        raise SystemExit(f"the logic counted {2 * conversion.half} bits, expected 192")
+    print(f"mean_fs = {conversion.plain_mean:.6f}")
+    print(f"raw_error_fs = {abs(conversion.plain_mean - vin_fs):.6f}")
+
+
+def monitor(folder):
+    conversion = read_conversion(folder, mode=2)
+    print(f"code = {conversion.triangular:.6f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["function", "mean192", "monitor"])
+    arguments = parser.parse_args(argv)
+    folder = run_folder()
+    try:
+        if arguments.bench == "function":
+            function(folder)
+        elif arguments.bench == "mean192":
+            if "SIGNOFF_VIN_FS" not in os.environ:
+                raise SystemExit("SIGNOFF_VIN_FS is not set")
+            mean192(folder, float(os.environ["SIGNOFF_VIN_FS"]))
+        else:
+            monitor(folder)
+    except logic_log.LogError as error:
+        raise SystemExit(str(error))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
