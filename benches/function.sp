@@ -5,9 +5,9 @@ spot-sigma function: temperature mode, 256-bit chopped reading
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim_ctrl.vvp" "+mode=1" "+half=128" "+settle=32"]
 
 * test input parked at the reference common mode
-vtin_p tin_p_source 0 0.75
+vtin_p tin_p_source 0 pwl(0 0 3u 0.75)
 rtin_p tin_p_source tin_p 1k
-vtin_n tin_n_source 0 0.75
+vtin_n tin_n_source 0 pwl(0 0 3u 0.75)
 rtin_n tin_n_source tin_n 1k
 
 .option method=gear reltol=1e-3 klu

@@ -5,9 +5,9 @@ spot-sigma mean of 192 bits through the test input
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim_ctrl.vvp" "+mode=0" "+half=96" "+settle=32"]
 
 * tester drive about the reference common mode
-vtin_p tin_p_source 0 {0.75 + vin_fs / 2}
+vtin_p tin_p_source 0 pwl(0 0 3u {0.75 + vin_fs / 2})
 rtin_p tin_p_source tin_p 1k
-vtin_n tin_n_source 0 {0.75 - vin_fs / 2}
+vtin_n tin_n_source 0 pwl(0 0 3u {0.75 - vin_fs / 2})
 rtin_n tin_n_source tin_n 1k
 
 .option method=gear reltol=1e-3 klu

@@ -1,4 +1,5 @@
 integrator offset from the output drift at zero input
+.include $ROOT/cells/integrator.spice
 
 .param vcm_in=0.68
 .param start=4u

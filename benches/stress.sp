@@ -8,17 +8,17 @@ ravdd avdd_source avdd 0.5
 vdvdd dvdd_source 0 pwl(0 0 12u 0 15u {vdd_logic})
 rdvdd dvdd_source dvdd 0.5
 
-vrefp_source vrefp_buffer 0 1.25
+vrefp_source vrefp_buffer 0 pwl(0 0 10u 1.25)
 rrefp vrefp_buffer vrefp 200
 crefp vrefp 0 10p
-vrefn_source vrefn_buffer 0 0.25
+vrefn_source vrefn_buffer 0 pwl(0 0 10u 0.25)
 rrefn vrefn_buffer vrefn 200
 crefn vrefn 0 10p
 
 * test input at the top of its range
-vtin_p tin_p_source 0 1.3
+vtin_p tin_p_source 0 pwl(0 0 10u 1.3)
 rtin_p tin_p_source tin_p 1k
-vtin_n tin_n_source 0 1.2
+vtin_n tin_n_source 0 pwl(0 0 10u 1.2)
 rtin_n tin_n_source tin_n 1k
 
 * controls from the SoC at dvdd levels
@@ -36,9 +36,10 @@ cbit bit 0 30f
 
 xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=3e-4 klu
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
+save v(xdut.mux_p) v(xdut.mux_n) v(xdut.xint.leftp) v(xdut.xint.leftn)
 tran 5n 150u 0 20n
 
 * every npn13G2 is diode-connected, so VCE is its collector voltage
@@ -65,7 +66,24 @@ if lv_mon_p > lv_max_v
   let lv_max_v = lv_mon_p
 end
 
+* mux side of the sampling capacitors, which the monitors see when selected
+meas tran mux_p_max max v(xdut.mux_p)
+meas tran mux_n_max max v(xdut.mux_n)
+meas tran plate_p_max max v(xdut.xint.leftp)
+meas tran plate_n_max max v(xdut.xint.leftn)
+let plate_max_v = mux_p_max
+if mux_n_max > plate_max_v
+  let plate_max_v = mux_n_max
+end
+if plate_p_max > plate_max_v
+  let plate_max_v = plate_p_max
+end
+if plate_n_max > plate_max_v
+  let plate_max_v = plate_n_max
+end
+
 echo "vce_max_v = $&vce_max_v"
 echo "lv_max_v = $&lv_max_v"
+echo "plate_max_v = $&plate_max_v"
 .endc
 .end

@@ -42,10 +42,20 @@ cbot_sp leftp vss 38f
 cbot_sn leftn vss 38f
 
 * right plates, opened first
-xmn_cmip rightp p1e ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_cmip rightp p1eb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_cmin rightn p1e ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_cmin rightn p1eb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* right-plate phase: closes a gate delay after both p1 and p1e, opens with p1e
+* Closing the right plate while the left plate still floats lifts the left plate
+* by most of the step to vcmi, which can exceed 1.3 V on the mux side.
+xmr_pa p1r_mid p1b avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmr_pb p1r p1eb p1r_mid avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmr_na p1r p1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmr_nb p1r p1eb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmr_ip p1rb p1r avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmr_in p1rb p1r vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+xmn_cmip rightp p1r ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_cmip rightp p1rb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmn_cmin rightn p1r ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_cmin rightn p1rb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmn_sump rightp p2e sumn vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmp_sump rightp p2eb sumn avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmn_sumn rightn p2e sump vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u

@@ -1,4 +1,4 @@
-.subckt ptat_gen avdd vss en_h enb_h vbp vbc ib_ota ib_int
+.subckt ptat_gen avdd vss en_h enb_h vbp vbc ib_ota ib_int selft=1
 
 * pmos mirror, unit and cascode
 * unit of 150 um2 for the 1:8 ratio at -40 C, short cascode for low vsg
@@ -24,42 +24,42 @@ xr3 r2 e8 vss rppd w=1u l=70u b=0
 
 * bipolar pair, 4 and 32
 * four instances per unit average the 10 % area spread of each npn13G2
-xq1_0 e1 e1 vss vss npn13G2 Nx=1
-xq1_1 e1 e1 vss vss npn13G2 Nx=1
-xq1_2 e1 e1 vss vss npn13G2 Nx=1
-xq1_3 e1 e1 vss vss npn13G2 Nx=1
-xq8_0 e8 e8 vss vss npn13G2 Nx=1
-xq8_1 e8 e8 vss vss npn13G2 Nx=1
-xq8_2 e8 e8 vss vss npn13G2 Nx=1
-xq8_3 e8 e8 vss vss npn13G2 Nx=1
-xq8_4 e8 e8 vss vss npn13G2 Nx=1
-xq8_5 e8 e8 vss vss npn13G2 Nx=1
-xq8_6 e8 e8 vss vss npn13G2 Nx=1
-xq8_7 e8 e8 vss vss npn13G2 Nx=1
-xq8_8 e8 e8 vss vss npn13G2 Nx=1
-xq8_9 e8 e8 vss vss npn13G2 Nx=1
-xq8_10 e8 e8 vss vss npn13G2 Nx=1
-xq8_11 e8 e8 vss vss npn13G2 Nx=1
-xq8_12 e8 e8 vss vss npn13G2 Nx=1
-xq8_13 e8 e8 vss vss npn13G2 Nx=1
-xq8_14 e8 e8 vss vss npn13G2 Nx=1
-xq8_15 e8 e8 vss vss npn13G2 Nx=1
-xq8_16 e8 e8 vss vss npn13G2 Nx=1
-xq8_17 e8 e8 vss vss npn13G2 Nx=1
-xq8_18 e8 e8 vss vss npn13G2 Nx=1
-xq8_19 e8 e8 vss vss npn13G2 Nx=1
-xq8_20 e8 e8 vss vss npn13G2 Nx=1
-xq8_21 e8 e8 vss vss npn13G2 Nx=1
-xq8_22 e8 e8 vss vss npn13G2 Nx=1
-xq8_23 e8 e8 vss vss npn13G2 Nx=1
-xq8_24 e8 e8 vss vss npn13G2 Nx=1
-xq8_25 e8 e8 vss vss npn13G2 Nx=1
-xq8_26 e8 e8 vss vss npn13G2 Nx=1
-xq8_27 e8 e8 vss vss npn13G2 Nx=1
-xq8_28 e8 e8 vss vss npn13G2 Nx=1
-xq8_29 e8 e8 vss vss npn13G2 Nx=1
-xq8_30 e8 e8 vss vss npn13G2 Nx=1
-xq8_31 e8 e8 vss vss npn13G2 Nx=1
+xq1_0 e1 e1 vss vss npn13G2 Nx=1 selft={selft}
+xq1_1 e1 e1 vss vss npn13G2 Nx=1 selft={selft}
+xq1_2 e1 e1 vss vss npn13G2 Nx=1 selft={selft}
+xq1_3 e1 e1 vss vss npn13G2 Nx=1 selft={selft}
+xq8_0 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_1 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_2 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_3 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_4 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_5 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_6 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_7 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_8 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_9 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_10 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_11 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_12 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_13 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_14 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_15 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_16 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_17 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_18 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_19 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_20 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_21 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_22 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_23 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_24 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_25 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_26 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_27 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_28 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_29 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_30 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
+xq8_31 e8 e8 vss vss npn13G2 Nx=1 selft={selft}
 
 * ota bias, two units
 xmo1 so1 vbp avdd avdd sg13_hv_pmos w=6u l=25u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u

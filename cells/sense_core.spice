@@ -1,4 +1,4 @@
-.subckt sense_core avdd vss vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p
+.subckt sense_core avdd vss vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p selft=1
 
 * unit array, common centroid
 * placed in rows u1 u2 u3 / u4 u5 u6 / u7 u8 u9, with u5 as the 1 and the ring as the 8
@@ -48,8 +48,8 @@ xrsb4 sb3 mid_b vss rsil w=0.5u l=53.5u b=0
 xrpb mid_b top_b vss rppd w=4u l=3.085u b=0
 
 * sensing pair
-xqa top_a top_a vss vss npn13G2 Nx=1
-xqb top_b top_b vss vss npn13G2 Nx=1
+xqa top_a top_a vss vss npn13G2 Nx=1 selft={selft}
+xqb top_b top_b vss vss npn13G2 Nx=1 selft={selft}
 
 * monitor sources, two units each
 * the long limiter caps the current near 12 uA if vbp and vbc ever fall to vss, which

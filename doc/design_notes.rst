@@ -66,5 +66,51 @@ Clock generator
      - Cause
      - Fix
    * - The early phases fell only 1.3 ns ahead of the late ones, and cmp rose 1.0 ns after p1.
-     - The delay was too short for the 3 to 8 ns target.
-     - Larger delay.
+     - The first RC delay (21 kΩ, 54 fF) was too short for the 3 to 8 ns target.
+     - A longer delay, later replaced (next rows).
+   * - The whole macro took about 10 s of CPU time a clock cycle, a quarter of it in the first generator (94 MOS with two RC delays).
+     - RC delays drove inverters with slow ramps, which cost many time steps and crowbar current.
+     - A generator of 50 MOS whose delays are long-channel inverters into small cap_cmim, each followed by a small inverter so that no gate in the path sees a slow ramp.
+   * - Bare long inverters gave 8.1 ns of non-overlap and 0.66 ns of skew on the rising p1e.
+     - The slow ramp of the long pull-up drove the start NAND, so p1eb fell slowly.
+     - A small inverter after every long stage, the late phase as a NAND of p1eb and the sharpened copy, and cmp as a NOR of the same two signals.
+   * - With the small inverters the delays fell to 2 to 4 ns.
+     - A small inverter is a much lighter load than the gates it replaced.
+     - cap_cmim of 37 fF and 84 fF on the slow nodes.
+
+Input multiplexer
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first multiplexer had 152 MOS, a delay chain for every path, and dominated the cost of a whole-circuit cycle although it only switches between conversions.
+     - Break-before-make was made separately for every path.
+     - A two-level tree (sel0_h picks within a pair, sel1_h picks the pair) with break-before-make inside each level, 62 MOS.
+   * - The tree with 0.45 µm select gates gave a gap of 0.35 ns, and a third path's gates reached 1.27 V while both select bits changed.
+     - The gap was one gate delay, and the slow rail edges of the two levels overlapped.
+     - 3 µm devices in the cross-coupled select gates.
+   * - With 3 µm devices on both sides the gap was 2.3 ns, but a stray path's gate drive reached 0.71 V at fast_hot.
+     - The opening edges were as slow as the closing ones.
+     - Long devices on the closing side only, which brought the stray drive to 0.04 to 0.08 V.
+
+Whole-circuit simulation
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A whole-circuit cycle cost 10 to 20 s of CPU time at reltol=1e-4, so a 300-cycle run would not fit in the 30-minute limit of one run.
+     - About 700 to 1700 time steps a cycle, nearly all within 40 ns of each clock edge, each step evaluating about 400 PSP devices.
+     - reltol=1e-3 and KLU in the whole-circuit decks (the block benches keep 1e-4), a slimmer clock generator and multiplexer, and a 4 µs start before reset. About 6 s a cycle at typical.
+   * - Timestep too small in an npn13G2 of the core or the generator during whole-circuit runs at reltol=1e-3.
+     - The same stall as in the block benches, met with the first clock generator and multiplexer.
+     - Not met again after the slimmer generator and multiplexer at typical. A run that stalls at another corner is listed as unmeasured in signoff/pending.

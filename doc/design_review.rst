@@ -60,3 +60,61 @@ Plan review
      - moderate
      - 192-bit points run side by side, a 256-cycle temperature run, the logic through d_cosim, one cycle timed first.
      - CPU table in the README.
+
+Review of the curvature network, bias distribution and monitor reference
+------------------------------------------------------------------------
+
+The sensing core gained an rppd below each rsil, the generator exports its mirror gates and two 2 µA legs, and the monitors are read against vss. The review worked these changes on the kit's models with ideal mirrors, so mirror mismatch was carried as a current error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The kit's plain 1:8 excess at the real unit current is +1.61, +2.76 and +4.47 % at −40, 27 and 125 °C, so the first ratios (rppd 0.0042, rsil 0.052) leave +0.35 to +0.55 %.
+     - minor
+     - Ratios fitted to the kit: rppd 0.0040 and rsil 0.0545 of the PTAT resistor, residual below 0.04 % at typical. The fit and the earlier attempts are in doc/attempts/dvbe_error.rst.
+     - dvbe_error at −40, 27 and 125 °C, every corner
+   * - C2
+     - The resistor corners move rsil against rppd by −4.4 % (bcs) and +3.6 % (wcs), which leaves +0.26 to +0.40 % and −0.20 to −0.30 %. At 3σ of the independent sheet resistances ΔVBE moves ±1.25 % at 125 °C, about twice the single-rsil network.
+     - moderate
+     - No circuit fix. A resistor-corner line of 0.5 % in the ΔVBE budget and 0.25 K in the temperature budget. The sheet-resistance spread is a global variation that the mismatch run does not draw, so it belongs to the corners and to the 27 °C trim.
+     - dvbe_error at slow_cold and fast_hot (res wcs and bcs); temperature_error (pending)
+   * - C3
+     - With a net correction of −4.5 % at 125 °C, a 5 % unit-current error moves ΔVBE by 0.2 %, so the plan's 15 % current-error allowance costs 0.6 % and the corner case sums to 1.19 %.
+     - serious
+     - The unit-current error is held down: four and 32 npn13G2 in the generator and 100 µm² in each gate-tied nMOS. Mean plus 3σ of 20 samples is 0.39 % at 125 °C, typical.
+     - dvbe_error_mismatch at −40, 27 and 125 °C
+   * - C4
+     - The OTA input common mode spans vcmi − 0.10 V to vcmi + 0.54 V across the modes, and the top of the range occurs at ff, 125 °C.
+     - holds
+     - None needed, the claim holds. The OTA input stage is checked at fast_hot.
+     - ota rows at fast_hot; monitor bench at fast_hot
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Counting from v1 on a ramp stops where the count returns to zero, which can happen within two cycles of v1 when the first bits are +1, −1, so two starting phases in ten give v2 ≈ v1.
+     - serious
+     - The characterization engine must ignore returns to zero until the count has reached 64 in the direction expected for the ramp, and its bench must start from ten successive phases.
+     - Not built yet: the engine and its logic bench are pending.
+   * - S2
+     - A single rsil corrects 1.84, 2.3 and 2.95 % where 1.2, 2.2 and 3.7 % are needed, so no sizing of it meets the ΔVBE row.
+     - serious
+     - The rppd and rsil network of C1.
+     - dvbe_error and dvbe_error_mismatch

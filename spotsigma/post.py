@@ -11,6 +11,7 @@ from spotsigma import logic_log
 
 FULL_SCALE_V = 1.0
 CYCLE_NS = 1000.0
+SAMPLE_NS = 470.0
 
 
 def run_folder():
@@ -40,25 +41,24 @@ def read_trace(path):
     return data[:, 0] * 1e9, data[:, 1]
 
 
-def window_mean(time_ns, value, bit_times_ns):
-    """Mean input over the cycles whose decisions a half counts.
+def sampled_mean(time_ns, value, bit_times_ns):
+    """Mean input as Cs samples it, over the cycles whose decisions a half counts.
 
-    A decision sampled on a clock edge was made on the input sampled about one
-    and a half cycles earlier, so the window is moved back by that much.
+    Cs takes the input at the end of phase 1, about 470 ns after a rising clock
+    edge. A decision counted on an edge was made on samples up to one and a half
+    cycles earlier, so the sampling instants are moved back by that much.
     """
-    start = bit_times_ns[0] - 1.5 * CYCLE_NS
-    stop = bit_times_ns[-1] - 1.5 * CYCLE_NS
-    inside = (time_ns >= start) & (time_ns <= stop)
-    if inside.sum() < 10:
+    instants = np.asarray(bit_times_ns) - 1.5 * CYCLE_NS + SAMPLE_NS
+    if instants[0] < time_ns[0] or instants[-1] > time_ns[-1]:
         raise SystemExit("the trace does not cover the conversion")
-    return np.trapezoid(value[inside], time_ns[inside]) / (time_ns[inside][-1] - time_ns[inside][0])
+    return float(np.interp(instants, time_ns, value).mean())
 
 
 def function(folder):
     conversion = read_conversion(folder, mode=1)
     time_ns, difference = read_trace(folder / "dvbe.txt")
-    first = window_mean(time_ns, difference, conversion.first_times_ns)
-    second = window_mean(time_ns, difference, conversion.second_times_ns)
+    first = sampled_mean(time_ns, difference, conversion.first_times_ns)
+    second = sampled_mean(time_ns, difference, conversion.second_times_ns)
     if first <= 0 or second >= 0:
         raise SystemExit(f"dVBE does not change sign with swap: {first:.5f} V, {second:.5f} V")
     expected = (first - second) / 2 / FULL_SCALE_V

@@ -71,3 +71,14 @@ def test_mean192_refuses_other_mode_or_length(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(SystemExit):
         post.monitor(tmp_path)
+
+
+def test_function_reads_the_settled_sample_not_the_kick(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log_text(1, HIGH, LOW))
+    time_s = np.arange(0, 20e-6, 5e-9)
+    value = np.where(time_s < 7.5e-6, 0.054, -0.050)
+    kicked = (time_s * 1e6) % 1.0 < 0.1
+    value = np.where(kicked, value - 0.3, value)
+    np.savetxt(tmp_path / "dvbe.txt", np.column_stack([time_s, value]))
+    post.function(tmp_path)
+    assert figures(capsys)["core_dvbe_fs"] == pytest.approx(0.052, abs=1e-6)
