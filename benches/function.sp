@@ -10,7 +10,7 @@ rtin_p tin_p_source tin_p 1k
 vtin_n tin_n_source 0 pwl(0 0 3u 0.75)
 rtin_n tin_n_source tin_n 1k
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu gmin=1e-10
 .control
 save v(xdut.vbe_a) v(xdut.vbe_b) v(en) v(avdd_source) v(dvdd_source) i(vavdd) i(vdvdd)
 tran 5n 304u 0 20n

@@ -9,7 +9,7 @@ rtin_p tin_p_source tin_p 1k
 vtin_n tin_n_source 0 pwl(0 0 3u 0.75)
 rtin_n tin_n_source tin_n 1k
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu gmin=1e-10
 .control
 save v(en) v(xdut.mon_n)
 tran 5n 176u 0 20n

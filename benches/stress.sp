@@ -2,45 +2,47 @@ spot-sigma stress: supply ramp, disabled with the clock running, select changes
 .include $ROOT/cells/integrator.spice
 .include $ROOT/cells/spot_sigma.spice
 
-* avdd comes up before dvdd
-vavdd avdd_source 0 pwl(0 0 10u {vdd})
+* supplies ramp together
+vavdd avdd_source 0 pwl(0 0 3u {vdd})
 ravdd avdd_source avdd 0.5
-vdvdd dvdd_source 0 pwl(0 0 12u 0 15u {vdd_logic})
+vdvdd dvdd_source 0 pwl(0 0 3u {vdd_logic})
 rdvdd dvdd_source dvdd 0.5
 
-vrefp_source vrefp_buffer 0 pwl(0 0 10u 1.25)
+vrefp_source vrefp_buffer 0 pwl(0 0 3u 1.25)
 rrefp vrefp_buffer vrefp 200
 crefp vrefp 0 10p
-vrefn_source vrefn_buffer 0 pwl(0 0 10u 0.25)
+vrefn_source vrefn_buffer 0 pwl(0 0 3u 0.25)
 rrefn vrefn_buffer vrefn 200
 crefn vrefn 0 10p
 
 * test input at the top of its range
-vtin_p tin_p_source 0 pwl(0 0 10u 1.3)
+vtin_p tin_p_source 0 pwl(0 0 3u 1.3)
 rtin_p tin_p_source tin_p 1k
-vtin_n tin_n_source 0 pwl(0 0 10u 1.2)
+vtin_n tin_n_source 0 pwl(0 0 3u 1.2)
 rtin_n tin_n_source tin_n 1k
 
 * controls from the SoC at dvdd levels
-vclk clk_source 0 pulse(0 {vdd_logic} 16u 2n 2n 498n 1u)
+vclk clk_source 0 pulse(0 {vdd_logic} 5u 2n 2n 498n 1u)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 0 30u 0 30.002u {vdd_logic} 140u {vdd_logic} 140.002u 0)
+ven en_source 0 pwl(0 0 15u 0 15.002u {vdd_logic} 92u {vdd_logic} 92.002u 0)
 ren en_source en 1k
-vsel0 sel0_source 0 pwl(0 0 90u 0 90.002u {vdd_logic} 110u {vdd_logic} 110.002u 0 120u 0 120.002u {vdd_logic})
+vsel0 sel0_source 0 pwl(0 0 62u 0 62.002u {vdd_logic} 72u {vdd_logic} 72.002u 0 78u 0 78.002u {vdd_logic})
 rsel0 sel0_source sel0 1k
-vsel1 sel1_source 0 pwl(0 0 60u 0 60.002u {vdd_logic} 80u {vdd_logic} 80.002u 0 90u 0 90.002u {vdd_logic} 110u {vdd_logic} 110.002u 0)
+vsel1 sel1_source 0 pwl(0 0 45u 0 45.002u {vdd_logic} 55u {vdd_logic} 55.002u 0 62u 0 62.002u {vdd_logic} 72u {vdd_logic} 72.002u 0)
 rsel1 sel1_source sel1 1k
-vswap swap_source 0 pwl(0 0 130u 0 130.002u {vdd_logic})
+vswap swap_source 0 pwl(0 0 85u 0 85.002u {vdd_logic})
 rswap swap_source swap 1k
 cbit bit 0 30f
 
 xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 
-.option method=gear reltol=3e-4 klu
+* reltol=1e-4, because the npn13G2 models of the generator stall at looser tolerances
+* with the controls driven straight from the bench
+.option method=gear reltol=1e-4 klu
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
 save v(xdut.mux_p) v(xdut.mux_n) v(xdut.xint.leftp) v(xdut.xint.leftn)
-tran 5n 150u 0 20n
+tran 5n 100u 0 20n
 
 * every npn13G2 is diode-connected, so VCE is its collector voltage
 meas tran vce_ptat_1 max v(xdut.xbias.e1)

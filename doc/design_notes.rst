@@ -55,6 +55,20 @@ Comparator
      - Small input pair (8/1 µm) and short latch devices.
      - 16/1 µm pair and 1.5 µm long latch devices, 4.4 mV σ.
 
+OTA and integrator
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The offset bench stopped with "timestep too small" at the node ib_ota, always at a clock_gen phase edge, at typical only. The same deck with bench phases ran cleanly.
+     - Not found. Phase-line wire loads and the OTA bias decoupling, added on the way, did not cure it on their own.
+     - A 1 ns maximum step in the offset bench, which costs 100 to 150 s a run.
+
 Clock generator
 ---------------
 
@@ -111,6 +125,12 @@ Whole-circuit simulation
    * - A whole-circuit cycle cost 10 to 20 s of CPU time at reltol=1e-4, so a 300-cycle run would not fit in the 30-minute limit of one run.
      - About 700 to 1700 time steps a cycle, nearly all within 40 ns of each clock edge, each step evaluating about 400 PSP devices.
      - reltol=1e-3 and KLU in the whole-circuit decks (the block benches keep 1e-4), a slimmer clock generator and multiplexer, and a 4 µs start before reset. About 6 s a cycle at typical.
-   * - Timestep too small in an npn13G2 of the core or the generator during whole-circuit runs at reltol=1e-3.
-     - The same stall as in the block benches, met with the first clock generator and multiplexer.
-     - Not met again after the slimmer generator and multiplexer at typical. A run that stalls at another corner is listed as unmeasured in signoff/pending.
+   * - Timestep too small in a disabled npn13G2 of the generator or the core during supply ramps and at enable in whole-circuit runs, and an operating point that failed with the macro disabled.
+     - The kit's npn13G2 self-heating network receives NaN at zero current, and the disabled generator holds its BJTs at zero bias.
+     - Self-heating off in the macro (selft=0 passed from cells/spot_sigma.spice; ptat_gen and sense_core keep it on in their own benches, where it moves ΔVBE by up to 0.16 %), gmin=1e-10 in the whole-circuit decks, and in the stress bench rshunt=1e10. The supplies, reference and tester inputs ramp together in the harness, since a tester input above a ramping avdd forward-biases the mux wells.
+   * - The function bench first reported a reading error of 0.0097 FS, with the core ΔVBE at 63.3 mV against 53.8 mV at DC.
+     - The bench averaged the tap difference over time, including the kick of each Cs connection, which the 1-unit leg recovers from more slowly.
+     - The core ΔVBE is taken where Cs samples it, 470 ns into phase 1. The reading error fell to 0.0002 FS.
+   * - The right plates of Cs closed about 0.2 ns before the left plates at the start of phase 1, so the floating left plates followed most of the step to vcmi and reached 1.53 V at start-up.
+     - clock_gen's p1e rises slightly ahead of p1.
+     - The right-plate switch is driven by a local NOR of p1b and p1eb, so it closes a gate delay after both and still opens with p1e. The stress bench still reads up to 1.6 V on the input plates in the first cycles after enable with the test input at 1.3 V, while the sg13_lv monitors stay below 0.5 V (stress.plate_max_v, printed and not gated).

@@ -118,3 +118,8 @@ Cases from the second review of the plan
      - serious
      - The rppd and rsil network of C1.
      - dvbe_error and dvbe_error_mismatch
+
+Cases not run yet
+-----------------
+
+The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up while dvdd is still off was simulated for the level shifter alone. In the whole macro ngspice stopped with a timestep error in a disabled npn13G2 of the generator during that ramp, so the stress bench ramps both supplies together and this case stays open.
