@@ -5,7 +5,7 @@ RTL := rtl/spot_sigma_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test signoff pending clean
+.PHONY: all deps rtl test signoff blocks pending clean
 
 all: rtl
 
@@ -23,6 +23,14 @@ test: deps rtl
 
 signoff: deps rtl
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
+
+# block benches outside CI, one corner after another
+blocks:
+	@set -e; for bench in level_up clock_gen comparator input_mux; do \
+	  for corner in typical slow_cold fast_hot; do \
+	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --samples 0; \
+	  done; \
+	done
 
 pending:
 	@cat signoff/pending

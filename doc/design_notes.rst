@@ -133,4 +133,4 @@ Whole-circuit simulation
      - The core ΔVBE is taken where Cs samples it, 470 ns into phase 1. The reading error fell to 0.0002 FS.
    * - The right plates of Cs closed about 0.2 ns before the left plates at the start of phase 1, so the floating left plates followed most of the step to vcmi and reached 1.53 V at start-up.
      - clock_gen's p1e rises slightly ahead of p1.
-     - The right-plate switch is driven by a local NOR of p1b and p1eb, so it closes a gate delay after both and still opens with p1e. The stress bench still reads up to 1.6 V on the input plates in the first cycles after enable with the test input at 1.3 V, while the sg13_lv monitors stay below 0.5 V (stress.plate_max_v, printed and not gated).
+     - The right-plate switch is driven by a local NOR of p1b and p1eb, so it closes a gate delay after both and still opens with p1e. The stress bench still reads up to 1.64 V on the input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and up to 0.98 V on mon_n in the first cycle after the select change from the test input to the nMOS monitor, when the right plates step up by the change of common mode (stress runs at the three corners, reltol 1e-4). The sg13_lv limit of 1.32 V holds at every corner, and stress.plate_max_v is printed for the record.

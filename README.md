@@ -24,6 +24,26 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
 
 RESULTS_TABLE
 
+### Block benches
+
+These benches are run outside CI by `make blocks` (`signoff sim benches/blocks.toml BENCH --corner CORNER`). The figures below come from those runs on the schematic, with estimated wire loads.
+
+| Block | Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| level_up | rise and fall delay (ns) | 2.12, 1.46 | 2.40, 2.29 | 2.13, 1.10 |
+| level_up | output with dvdd off (V) | 7e-10 | 2e-12 | 4.4e-7 |
+| clock_gen | non-overlap (ns) | 13.4 | 13.8 | 14.2 |
+| clock_gen | early phase lead (ns) | 5.06 | 5.08 | 5.52 |
+| clock_gen | cmp delay after p1 (ns) | 5.03 | 5.32 | 5.21 |
+| clock_gen | avdd current (µA) | 5.81 | 4.67 | 7.40 |
+| comparator | decision time (ns) | 2.28 | 3.13 | 2.19 |
+| comparator | avdd current at 1 MHz (µA) | 1.18 | 0.90 | 1.63 |
+| input_mux | settling to 1 mV (ns) | 62.0 | 61.7 | 63.2 |
+| input_mux | break-before-make gap (ns) | 2.33 | 2.20 | 2.71 |
+| input_mux | on resistance at 1.3 V (kΩ) | 2.42 | 2.48 | 2.66 |
+
+The comparator offset has a σ of 4.4 mV over 20 mismatch samples at typical. A first-order modulator moves only its integrator state by it.
+
 ## Tools
 
 The project needs these tools on the machine, where the `chip` image has them: `signoff` (the sign-off command of this workplace), ngspice 45 with the XSPICE d_cosim model and ngspice's ivlng.so, Icarus Verilog 13, and the IHP SG13G2 PDK under `PDK_ROOT`. Python packages are listed in requirements.txt and installed by make. `signoff` judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure on signoff/pending.
