@@ -124,11 +124,11 @@ Wall time of each run in that .ci/run, from its deck to its log, with eight runs
 |---|---|---|---|
 | mean192 | 9 | 25.6 | 221.4 |
 | function | 1 | 31.3 | 31.3 |
-| monitor | 10 | 18.9 | 158 |
+| monitor | 10 | 18.9 | 179.3 |
 | stress | 3 | 9.8 | 28.8 |
 | offset | 20 | 1.8 | 33.2 |
 | dvbe | 69 | under 0.1 | 2.3 |
 | startup | 3 | 0.1 | 0.3 |
 | ota | 3 | under 0.1 | under 0.1 |
 
-One clock cycle of the whole macro costs about 6 s at reltol=1e-3, so CI takes about 70 minutes on 8 cores, against the 30 minutes aimed for. The whole-circuit runs dominate, and the 8-sample spread of the monitor code alone takes a fifth of the time.
+One clock cycle of the whole macro costs about 6 s at reltol=1e-3, so CI takes about 70 minutes on 8 cores, against the 30 minutes aimed for. The whole-circuit runs dominate, and the 8-sample spread of the monitor code alone takes about a quarter of the time.
