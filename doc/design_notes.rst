@@ -134,3 +134,6 @@ Whole-circuit simulation
    * - The right plates of Cs closed about 0.2 ns before the left plates at the start of phase 1, so the floating left plates followed most of the step to vcmi and reached 1.53 V at start-up.
      - clock_gen's p1e rises slightly ahead of p1.
      - The right-plate switch is driven by a local NOR of p1b and p1eb, so it closes a gate delay after both and still opens with p1e. The stress bench still reads up to 1.64 V on the input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and up to 0.98 V on mon_n in the first cycle after the select change from the test input to the nMOS monitor, when the right plates step up by the change of common mode (stress runs at the three corners, reltol 1e-4). The sg13_lv limit of 1.32 V holds at every corner, and stress.plate_max_v is printed for the record.
+   * - signoff notes for mean192 and stress that their operating point converged only through ngspice's transient fallback, so a node may float or be unsettled at the start.
+     - Both start from supplies at 0 V with every block disabled, where the latches and the parked nodes have no defined DC level.
+     - None yet. The figures are read long after the supply ramp, the start-up and the settle cycles of the sequencer, and the function bench, with the same start, had no such note.

@@ -64,7 +64,7 @@ def function(folder):
     expected = (first - second) / 2 / FULL_SCALE_V
     print(f"reading_fs = {conversion.chopped:.6f}")
     print(f"core_dvbe_fs = {expected:.6f}")
-    print(f"half_offset_fs = {abs((conversion.first_sum + conversion.second_sum) / (2 * conversion.window_sum)):.6f}")
+    print(f"half_offset_fs = {abs(conversion.triangular):.6f}")
     print(f"reading_error_fs = {abs(conversion.chopped - expected):.6f}")
 
 
