@@ -3,17 +3,7 @@ spot-sigma stress: supply ramp, disabled with the clock running, select changes
 .include $ROOT/cells/spot_sigma.spice
 
 * supplies ramp together
-vavdd avdd_source 0 pwl(0 0 3u {vdd})
-ravdd avdd_source avdd 0.5
-vdvdd dvdd_source 0 pwl(0 0 3u {vdd_logic})
-rdvdd dvdd_source dvdd 0.5
-
-vrefp_source vrefp_buffer 0 pwl(0 0 3u 1.25)
-rrefp vrefp_buffer vrefp 200
-crefp vrefp 0 10p
-vrefn_source vrefn_buffer 0 pwl(0 0 3u 0.25)
-rrefn vrefn_buffer vrefn 200
-crefn vrefn 0 10p
+.include $ROOT/benches/supplies.spice
 
 * test input at the top of its range
 vtin_p tin_p_source 0 pwl(0 0 3u 1.3)
