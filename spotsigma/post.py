@@ -45,10 +45,11 @@ def sampled_mean(time_ns, value, bit_times_ns):
     """Mean input as Cs samples it, over the cycles whose decisions a half counts.
 
     Cs takes the input at the end of phase 1, about 470 ns after a rising clock
-    edge. A decision counted on an edge was made on samples up to one and a half
-    cycles earlier, so the sampling instants are moved back by that much.
+    edge. The bit that the logic counts on edge k + 2 was decided at edge k + 1 on
+    the charge that Cs took in phase 1 of cycle k, so each instant lies two cycles
+    less 470 ns before the edge that counted it.
     """
-    instants = np.asarray(bit_times_ns) - 1.5 * CYCLE_NS + SAMPLE_NS
+    instants = np.asarray(bit_times_ns) - 2 * CYCLE_NS + SAMPLE_NS
     if instants[0] < time_ns[0] or instants[-1] > time_ns[-1]:
         raise SystemExit("the trace does not cover the conversion")
     return float(np.interp(instants, time_ns, value).mean())
@@ -74,6 +75,9 @@ def mean192(folder, vin_fs):
         raise SystemExit(f"the logic counted {2 * conversion.half} bits, expected 192")
     print(f"mean_fs = {conversion.plain_mean:.6f}")
     print(f"raw_error_fs = {abs(conversion.plain_mean - vin_fs):.6f}")
+    print(f"count_step_fs = {2 / (2 * conversion.half):.6f}")
+    print(f"triangular_fs = {conversion.triangular:.6f}")
+    print(f"triangular_error_fs = {abs(conversion.triangular - vin_fs):.6f}")
 
 
 def monitor(folder):

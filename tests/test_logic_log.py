@@ -8,9 +8,9 @@ from spotsigma import decimate, logic_log
 CASES = Path(__file__).parent / "cases"
 
 
-def log_text(mode, first_bits, second_bits, first_sum=None, second_sum=None):
+def log_text(mode, first_bits, second_bits, first_sum=None, second_sum=None, start_ps=1_500_000):
     lines = ["Circuit: * run at tt"]
-    time_ps = 1_500_000
+    time_ps = start_ps
     for state, bits in ((logic_log.FIRST, first_bits), (logic_log.SECOND, second_bits)):
         for bit in bits:
             lines.append(f"logic_bit t={time_ps} state={state} bit={bit}")

@@ -8,10 +8,15 @@ HIGH = [1, 1, 0, 1, 1, 0, 1, 0]
 LOW = [0, 0, 1, 0, 0, 1, 0, 0]
 
 
+# counted from 2.5 us on, so the first half samples at 0.97 to 7.97 us and the second from 8.97 us
+START_PS = 2_500_000
+STEP_S = 8.5e-6
+
+
 def write_run(folder, first, second, dvbe_first, dvbe_second, mode=1):
-    (folder / "run.log").write_text(log_text(mode, first, second))
+    (folder / "run.log").write_text(log_text(mode, first, second, start_ps=START_PS))
     time_s = np.arange(0, 20e-6, 10e-9)
-    value = np.where(time_s < 7.5e-6, dvbe_first, dvbe_second)
+    value = np.where(time_s < STEP_S, dvbe_first, dvbe_second)
     np.savetxt(folder / "dvbe.txt", np.column_stack([time_s, value]))
 
 
@@ -59,6 +64,37 @@ def test_mean192_error_both_signs(tmp_path, capsys):
     assert figures(capsys)["raw_error_fs"] == pytest.approx(0.75)
 
 
+def test_mean192_triangular_error_beside_the_plain_one(tmp_path, capsys):
+    # plain mean 0.5; triangular (2352 + 1152) / 4704 from the window weights 1..48, 48..1
+    first = [1] * 96
+    second = [0] * 24 + [1] * 48 + [0] * 24
+    (tmp_path / "run.log").write_text(log_text(0, first, second))
+    post.mean192(tmp_path, 0.5)
+    found = figures(capsys)
+    assert found["raw_error_fs"] == pytest.approx(0.0)
+    assert found["count_step_fs"] == pytest.approx(2 / 192, abs=1e-6)
+    assert found["triangular_error_fs"] == pytest.approx(3504 / 4704 - 0.5, abs=1e-6)
+    post.mean192(tmp_path, -0.5)
+    found = figures(capsys)
+    assert found["raw_error_fs"] == pytest.approx(1.0)
+    assert found["triangular_error_fs"] == pytest.approx(3504 / 4704 + 0.5, abs=1e-6)
+
+
+def test_sampled_mean_takes_the_instant_two_cycles_before_the_count():
+    # a step at 9.7 us: the right instants 8.47, 9.47, 10.47, 11.47 us give 0.5,
+    # half a cycle late gives 0.75 and a cycle early 0.25
+    time_ns = np.arange(0.0, 20000.0, 5.0)
+    value = np.where(time_ns < 9700.0, 0.0, 1.0)
+    bit_times_ns = [10000.0, 11000.0, 12000.0, 13000.0]
+    assert post.sampled_mean(time_ns, value, bit_times_ns) == pytest.approx(0.5)
+
+
+def test_sampled_mean_refuses_a_trace_that_ends_early():
+    time_ns = np.arange(0.0, 10000.0, 5.0)
+    with pytest.raises(SystemExit):
+        post.sampled_mean(time_ns, np.zeros_like(time_ns), [10000.0, 11000.0, 12000.0])
+
+
 def test_mean192_refuses_other_mode_or_length(tmp_path):
     (tmp_path / "run.log").write_text(log_text(1, [1, 0] * 48, [1, 0] * 48))
     with pytest.raises(SystemExit):
@@ -74,9 +110,9 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_function_reads_the_settled_sample_not_the_kick(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(log_text(1, HIGH, LOW))
+    (tmp_path / "run.log").write_text(log_text(1, HIGH, LOW, start_ps=START_PS))
     time_s = np.arange(0, 20e-6, 5e-9)
-    value = np.where(time_s < 7.5e-6, 0.054, -0.050)
+    value = np.where(time_s < STEP_S, 0.054, -0.050)
     kicked = (time_s * 1e6) % 1.0 < 0.1
     value = np.where(kicked, value - 0.3, value)
     np.savetxt(tmp_path / "dvbe.txt", np.column_stack([time_s, value]))
