@@ -5,7 +5,7 @@ RTL := rtl/spot_sigma_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test signoff blocks pending clean
+.PHONY: all deps rtl layout plot test signoff blocks pending clean
 
 all: rtl
 
@@ -18,10 +18,29 @@ $(BUILD)/rtl/cosim_ctrl.vvp: $(RTL) benches/cosim_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
+# sensing core layout, from the Magic script
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(BUILD)/layout/sense_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/sense_core.tcl layout/extblock.py
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_core.tcl > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	test -s $@
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+plot: doc/sense_core_layout.png
+
+doc/sense_core_layout.png: $(GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
 
 # block benches outside CI, one corner after another

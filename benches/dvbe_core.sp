@@ -32,6 +32,11 @@ vmota ib_ota ib_ota_sink 0
 xsota ib_ota_sink ib_ota_sink 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xsint ib_int ib_int 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
+* replica of one unit, gate on vbp and drain at the ptat mirror's unit drain, for the units'
+* operating point, because the extracted core has its devices renumbered
+brep drep 0 v=v(xptat.s1)
+xrep drep vbp avdd avdd sg13_hv_pmos w=6u l=25u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+
 * temperature in kelvin as a node voltage
 btemp tkelvin 0 v=temper+273.15
 rtemp tkelvin 0 1meg
@@ -54,5 +59,9 @@ echo "dvbe_a_mv = $&dvbe_a_mv"
 echo "dvbe_b_mv = $&dvbe_b_mv"
 echo "ibias_ua = $&ibias_ua"
 echo "temp_k = $&tk"
+let unit_gm_id = @n.xrep.nsg13_hv_pmos[gm] / @n.xrep.nsg13_hv_pmos[ids]
+let unit_vov_mv = 1000 * (@n.xrep.nsg13_hv_pmos[vgs] - @n.xrep.nsg13_hv_pmos[vth])
+echo "unit_gm_id = $&unit_gm_id"
+echo "unit_vov_mv = $&unit_vov_mv"
 .endc
 .end

@@ -76,10 +76,4 @@ xmoffb vbe_b enb_h vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps
 xmoffn mon_n enb_h vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmoffp mon_p enb_h vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 
-* wire load estimate
-cwp vbp vss 100f
-cwc vbc vss 100f
-cwo one vss 20f
-cwe eight vss 40f
-
 .ends sense_core

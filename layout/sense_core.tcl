@@ -52,6 +52,26 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# tap strip along a centreline, as the kit's guard ring draws one side, with wider diffusion
+# for hv taps, because a 0.3 um strip leaves ThickGateOx under its minimum width (TGO.f)
+proc strip {x1 y1 x2 y2 contact diffusion {edge 0.22}} {
+    rect m1 [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    if {$x1 == $x2} {
+        rect $contact [expr {$x1 - 0.08}] [expr {$y1 + 0.6}] [expr {$x2 + 0.08}] [expr {$y2 - 0.6}]
+    } else {
+        rect $contact [expr {$x1 + 0.6}] [expr {$y1 - 0.08}] [expr {$x2 - 0.6}] [expr {$y2 + 0.08}]
+    }
+    set g [expr {0.08 + $edge}]
+    rect $diffusion [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+}
+
+proc ring {x1 y1 x2 y2 contact diffusion {edge 0.22}} {
+    strip $x1 $y1 $x2 $y1 $contact $diffusion $edge
+    strip $x1 $y2 $x2 $y2 $contact $diffusion $edge
+    strip $x1 $y1 $x1 $y2 $contact $diffusion $edge
+    strip $x2 $y1 $x2 $y2 $contact $diffusion $edge
+}
+
 proc place {name cell x y} {
     global origin kindof
     box $x $y $x $y
@@ -102,10 +122,10 @@ foreach net $spines {
 }
 
 # pmos block
-# rows 1 to 3, columns 1 to 3 hold the units u1 u2 u3 / u4 u5 u6 / u7 u8 u9 (top row first)
-# u5 in the centre is the 1, the eight around it feed the 8, and rows 0 and 4 and columns 0
-# and 4 are dummies tied to avdd; every unit sits left of its cascode mirror image of none,
-# so each one sees the same stubs, the same jog and the same tracks
+# Rows 1 to 3 and columns 1 to 3 hold the units u1 u2 u3 / u4 u5 u6 / u7 u8 u9, top row first.
+# u5 in the centre is the 1 and the eight around it are the 8. Rows 0 and 4 and columns 0 and 4
+# are dummies tied to avdd. Every unit has its cascode at its left, unmirrored, so each one
+# sees the same stubs, jog and tracks, and only its cascode drain track differs.
 set row_y0 96.0
 set row_pitch 15.0
 set column_pitch 32.5
@@ -179,14 +199,19 @@ foreach {name source drain} {mmnl cmn mon_n mmpl cmp mon_p} {
     hookpin $name D d5 $drain
 }
 
-# nwell of the block and its avdd ring
+# nwell of the block, its avdd ring and a tie strip in every channel (LU.a, 20 um)
 set well_x1 27.5
 set well_x2 [expr {[column_x 4] + 16.02 + 13.46 + 2.5}]
 set well_y1 [expr {[row_y 0] - 6.5}]
 set well_y2 [expr {[row_y 5] + 7.5}]
 rect nwell $well_x1 $well_y1 $well_x2 $well_y2
-box [expr {$well_x1 + 1.0}] [expr {$well_y1 + 1.0}] [expr {$well_x2 - 1.0}] [expr {$well_y2 - 1.0}]
-sg13g2::guard_ring_draw hvnsc hvnsd
+set tie_x1 [expr {$well_x1 + 1.0}]
+set tie_x2 [expr {$well_x2 - 1.0}]
+ring $tie_x1 [expr {$well_y1 + 1.0}] $tie_x2 [expr {$well_y2 - 1.0}] hvnsc hvnsd
+for {set r 0} {$r <= 4} {incr r} {
+    set y [expr {[row_y $r] + 7.5}]
+    strip $tie_x1 $y $tie_x2 $y hvnsc hvnsd
+}
 set ring_y [row_y 0]
 via v1 [expr {$well_x1 + 1.0}] $ring_y
 via v2 [expr {$well_x1 + 1.0}] $ring_y
@@ -229,8 +254,7 @@ foreach {side x} {a 66.0 b 74.0} {
     hook $x [expr {$y + 4.3}] top top_$side
     hook $x $y bottom vss 0.4
 }
-box 60.5 24.5 79.5 36.8
-sg13g2::guard_ring_draw psc psd
+ring 60.5 24.5 79.5 36.8 psc psd 0.07
 via v1 70.0 24.5
 hook 70.0 24.5 bottom vss
 
@@ -251,8 +275,7 @@ foreach {name cell gate drain source} [list \
     hookpin m$name S bottom $source
     incr k
 }
-box 83.0 41.5 117.0 49.0
-sg13g2::guard_ring_draw psc psd
+ring 83.0 41.5 117.0 49.0 psc psd 0.07
 via v1 84.0 41.5
 hook 84.0 41.5 bottom vss
 
@@ -273,8 +296,7 @@ paint nsd
 rect m1 130.4 40.15 135.6 40.55
 via v1 133.0 40.35
 hook 133.0 40.35 bottom mon_p
-box 121.0 36.5 140.0 52.5
-sg13g2::guard_ring_draw psc psd
+ring 121.0 36.5 140.0 52.5 psc psd 0.07
 via v1 122.0 36.5
 hook 122.0 36.5 bottom vss
 
