@@ -8,12 +8,12 @@ xsel1_shift avdd dvdd vss sel1 sel1_h sel1b_h level_up
 xswap_shift avdd dvdd vss swap swap_h swapb_h level_up
 
 * bias and sensing
-* npn13G2 self-heating is off in the whole macro, because the kit model stalls ngspice
-* at zero current during supply ramps. Its effect on dVBE (below 0.2 %) is kept in the
-* block benches of ptat_gen and sense_core, and the function reading is compared with
-* the dVBE of the same run.
+* npn13G2 self-heating is off in the generator, because the kit model stalls ngspice
+* at zero current during supply ramps. The drawn core is simulated as its extracted
+* netlist, which takes no parameter, so its npn13G2 keep the kit's self-heating on.
+* The function reading is compared with the dVBE of the same run.
 xbias avdd vss en_h enb_h vbp vbc ib_ota ib_int ptat_gen selft=0
-xcore avdd vss vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core selft=0
+xcore avdd vss vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core
 
 * input selection
 xmux avdd vss en_h sel0_h sel1_h tin_p tin_n vbe_a vbe_b mon_n vss mon_p vss mux_p mux_n input_mux
