@@ -32,10 +32,13 @@ vmota ib_ota ib_ota_sink 0
 xsota ib_ota_sink ib_ota_sink 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xsint ib_int ib_int 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
-* replica of one unit, gate on vbp and drain at the ptat mirror's unit drain, for the units'
-* operating point, because the extracted core has its devices renumbered
+* replica of one unit for the units' operating point, because the extracted core has its
+* devices renumbered. Its gate and drain copy vbp and the ptat mirror's unit drain through
+* controlled sources, since its gate load on vbp alone stalls the npn13G2 self-heating at
+* fast_hot and -40 C.
+erep grep 0 vbp 0 1
 brep drep 0 v=v(xptat.s1)
-xrep drep vbp avdd avdd sg13_hv_pmos w=6u l=25u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xrep drep grep avdd avdd sg13_hv_pmos w=6u l=25u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 
 * temperature in kelvin as a node voltage
 btemp tkelvin 0 v=temper+273.15

@@ -1,9 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sense_core.tcl
-#
-# Every device terminal reaches its net by a metal2 stub, straight up or down into a
-# channel of metal3 tracks, and the tracks of one net meet on its metal4 spine at the left.
-# Only metal3 and metal4 cross other nets, so the devices keep their generated metal1 and metal2.
-
 set out build/layout
 file mkdir $out
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
@@ -34,7 +28,7 @@ set nmos_switch [device sg13_hv_nmos w 2 l 0.5 nf 1 botc 0]
 set nmos_off [device sg13_hv_nmos w 0.45 l 0.5 nf 1 botc 0]
 set lv_nmos [device sg13_lv_nmos w 1 l 2 nf 1 botc 0]
 set lv_pmos [device sg13_lv_pmos w 4 l 2 nf 1 botc 0]
-# 'bar 0' keeps the contact rows that the deck refuses (CntB.h1)
+# 'bar 0' draws square contacts, because the deck refuses Magic's contact bars (CntB.h1)
 set rsil_leg [device rsil w 0.5 l 53.5 nx 1 bar 0 guard 0]
 set rppd_leg [device rppd w 4 l 3.085 nx 1 bar 0 guard 0]
 
@@ -73,22 +67,25 @@ proc ring {x1 y1 x2 y2 contact diffusion {edge 0.22}} {
 }
 
 proc place {name cell x y} {
-    global origin kindof
+    global origin cell_of
     box $x $y $x $y
     getcell $cell child 0 0 parent $x $y
     identify $name
     set origin($name) [list $x $y]
-    set kindof($name) $cell
+    set cell_of($name) $cell
 }
 
 proc pin {name port} {
-    global origin kindof pins
+    global origin cell_of pins
     lassign $origin($name) x y
-    lassign $pins($kindof($name),$port) dx dy
+    lassign $pins($cell_of($name),$port) dx dy
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
-# channels: each net of a channel gets one track
+# channels
+# Every terminal reaches its net by a metal2 stub, straight up or down into a channel of
+# metal3 tracks, and the tracks of one net meet on its metal4 spine at the left. Only metal3
+# and metal4 cross other nets, so the generated metal1 and metal2 of the devices stay as drawn.
 proc channel {name y0 step nets} {
     global track
     set k 0
