@@ -83,6 +83,11 @@ xmweak2 weak2 vss weak1 avdd sg13_hv_pmos w=0.3u l=150u ng=1 as=0.12p ad=0.12p p
 xmweaken wref enb_h weak2 avdd sg13_hv_pmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmref wref wref vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmsink ok wref vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* The drain junctions of two off nMOS hold weak1 and weak2 above -0.6 V while the switch is open.
+* Without them the channel charge of the long pair, drawn from these floating nodes as avdd
+* passes the threshold, takes them to -13 V in a 3 us supply ramp.
+xmclamp1 weak1 vss vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
+xmclamp2 weak2 vss vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmcopy ok vbp avdd avdd sg13_hv_pmos w=2u l=25u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xminj inj ok avdd avdd sg13_hv_pmos w=1u l=6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xminjen vg enb_h inj avdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
