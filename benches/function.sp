@@ -13,6 +13,10 @@ rtin_n tin_n_source tin_n 1k
 .option method=gear reltol=1e-3 klu gmin=1e-10
 .control
 save v(xdut.vbe_a) v(xdut.vbe_b) v(en) v(avdd_source) v(dvdd_source) i(vavdd) i(vdvdd)
+* core npn13G2 without self-heating, as the generator's selft=0, because the kit's
+* thermal network stalls ngspice at zero current and an extracted core takes no selft
+altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
+altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
 tran 5n 304u 0 20n
 let dvbe = v(xdut.vbe_a) - v(xdut.vbe_b)
 wrdata dvbe.txt dvbe

@@ -12,6 +12,10 @@ rtin_n tin_n_source tin_n 1k
 .option method=gear reltol=1e-3 klu gmin=1e-10
 .control
 save v(en) v(xdut.mon_n)
+* core npn13G2 without self-heating, as the generator's selft=0, because the kit's
+* thermal network stalls ngspice at zero current and an extracted core takes no selft
+altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
+altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
 tran 5n 176u 0 20n
 meas tran mon_n_v find v(xdut.mon_n) at=150u
 echo "mon_n_v = $&mon_n_v"
