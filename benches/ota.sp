@@ -1,7 +1,6 @@
 ota loop gain and phase margin in the integrating phase
 
 .param vcm_out=1.65
-.param vcm_in=1.85
 
 * supplies and bias
 vavdd avdd 0 {vdd}
@@ -59,27 +58,51 @@ ccr_n crt_n 0 8f
 vcm_inj cms cmfb dc 0 ac 0
 icm_inj 0 cmfb dc 0 ac 0
 
+* input common mode, vcmi + 0.75 V - the selected input's common mode, with vcmi
+* from a copy of the integrator's level network fed by two ptat units in rppd
+bdvbe ptat_top 0 v = 8.617333e-5*(temper+273.15)*ln(8)
+vptat_sense ptat_top ptat_a 0
+xr_ptat1 ptat_a ptat_1 0 rppd w=1u l=70u b=0
+xr_ptat2 ptat_1 ptat_2 0 rppd w=1u l=70u b=0
+xr_ptat3 ptat_2 0 0 rppd w=1u l=70u b=0
+fint 0 vcmi vptat_sense 2
+xr_cmi vcmi vocm 0 rppd w=0.5u l=195u b=0
+xr_cmo vocm vbcm 0 rppd w=0.5u l=830u b=0
+xm_cmb vbcm vbcm 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+vinput_cm input_cm 0 1.3
+
 * The capacitor charges are not defined at dc, so a large inductor sets
 * them from the outputs. It closes the loops only far below 1 Hz.
-vshift_p inn shift_p {vcm_in-vcm_out}
-vshift_n inp shift_n {vcm_in-vcm_out}
+bshift_p inn shift_p v = v(vcmi) + 0.75 - v(input_cm) - vcm_out
+bshift_n inp shift_n v = v(vcmi) + 0.75 - v(input_cm) - vcm_out
 ldc_p outp shift_p 1e12
 ldc_n outn shift_n 1e12
 bcm cm_drive 0 v = 0.8 + 10*((v(outp)+v(outn))/2 - vcm_out)
 ldc_cm cm_drive cms 1e12
 
 .option method=gear reltol=1e-4
-.save outp outn inp inn fbp fbn cms cmfb vdif_p#branch vcm_inj#branch vsense#branch
+.save outp outn inp inn fbp fbn cms cmfb vcmi xdut.tail vdif_p#branch vcm_inj#branch vsense#branch
 
 .control
+* a test input at the top of its range, then the monitors read against vss
+foreach input_cm 1.3 0.1
+alter vinput_cm dc=$input_cm
 op
 let current_ua = i(vsense)*1e6
+let vcmi_v = v(vcmi)
+let ota_cm_v = (v(inp)+v(inn))/2
+let tail_v = v(xdut.tail)
+echo "input_cm_v = $input_cm"
+echo "vcmi_v = $&vcmi_v"
+echo "ota_cm_v = $&ota_cm_v"
+echo "tail_v = $&tail_v"
 echo "current_ua = $&current_ua"
 
 * differential loop, voltage then current injection
 alter vdif_p ac=1
 alter vdif_n ac=-1
 ac dec 20 10 1g
+set voltage_plot = $curplot
 let tv = -v(outp)/v(fbp)
 let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
 let divider = (v(inn)-v(inp))/(v(fbp)-v(fbn))
@@ -89,12 +112,12 @@ alter idif_p ac=1
 alter idif_n ac=-1
 ac dec 20 10 1g
 let ti = -i(vdif_p)/(1+i(vdif_p))
-let tdif = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdif = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
 let tmag = mag(tdif)
 let tph = 180 + 180*ph(tdif)/pi
 * gain at 10 Hz, feedback divider at 100 kHz, both clear of the dc inductors
-let gain_db = db(ac1.gain[0])
-let beta = mag(ac1.divider[80])
+let gain_db = db({$voltage_plot}.gain[0])
+let beta = mag({$voltage_plot}.divider[80])
 meas ac fdif when tmag=1
 meas ac phase_dif find tph at=fdif
 let pm_deg = phase_dif
@@ -110,12 +133,13 @@ alter idif_p ac=0
 alter idif_n ac=0
 alter vcm_inj ac=1
 ac dec 20 10 1g
+set voltage_plot = $curplot
 let tvc = -v(cms)/v(cmfb)
 alter vcm_inj ac=0
 alter icm_inj ac=1
 ac dec 20 10 1g
 let tic = -i(vcm_inj)/(1+i(vcm_inj))
-let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let tcm = ({$voltage_plot}.tvc*tic - 1)/({$voltage_plot}.tvc + tic + 2)
 let tcmag = mag(tcm)
 let tcph = 180 + 180*ph(tcm)/pi
 meas ac fcm when tcmag=1
@@ -126,5 +150,7 @@ let cm_gain_db = db(tcm[0])
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_mhz = $&cm_mhz"
 echo "cm_loop_db = $&cm_gain_db"
+alter icm_inj ac=0
+end
 .endc
 .end
