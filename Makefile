@@ -5,7 +5,7 @@ RTL := rtl/spot_sigma_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl test signoff blocks pending clean
+.PHONY: all deps rtl test signoff blocks select_change pending clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ blocks:
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --samples 0; \
 	  done; \
 	done
+
+# settling after a select change, whole macro at slow_cold, outside CI (about 50 minutes)
+select_change:
+	$(SIGNOFF) sim benches/select_change.toml select_change --corner slow_cold --samples 0 -j 2
 
 pending:
 	@cat signoff/pending
