@@ -35,6 +35,18 @@ xmp_refp selp p2b leftp avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4
 xmn_refn seln p2 leftn vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmp_refn seln p2b leftn avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
+* park while disabled
+* Both phases are open while en is low, so the plates and summing nodes would float and
+* keep whatever charge the last conversion or the supply ramp left. They are held at vss
+* so that every enable starts from the same charge and no plate carries a level back to
+* the mux side.
+xmn_park_lp leftp enb_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmn_park_ln leftn enb_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmn_park_rp rightp enb_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmn_park_rn rightn enb_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmn_park_sp sump enb_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmn_park_sn sumn enb_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
 * sampling capacitors, bottom plate on the left
 xcs_p rightp leftp cap_cmim w=12.9u l=12.9u
 xcs_n rightn leftn cap_cmim w=12.9u l=12.9u
@@ -52,10 +64,16 @@ xmr_nb p1r p1eb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u p
 xmr_ip p1rb p1r avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmr_in p1rb p1r vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
-xmn_cmip rightp p1r ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_cmip rightp p1rb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_cmin rightn p1r ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_cmin rightn p1rb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmn_cmip rightp p1r slowp vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_cmip rightp p1rb slowp avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmn_cmin rightn p1r slown vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_cmin rightn p1rb slown avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* about 150 kohm, tau near 40 ns with cs
+* In phase 1 the right plate steps by the charge that the input brings. Through a fast
+* switch the step reaches the left plate before the mux path can take it, and lifted the
+* mux side to 1.64 V. Each plate has its own resistor, so the step stays off the other plate.
+xr_slowp slowp ib_int vss rppd w=0.5u l=290u b=0
+xr_slown slown ib_int vss rppd w=0.5u l=290u b=0
 xmn_sump rightp p2e sumn vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmp_sump rightp p2eb sumn avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmn_sumn rightn p2e sump vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
