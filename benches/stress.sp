@@ -1,4 +1,4 @@
-spot-sigma stress: supply ramp, disabled with the clock running, select changes
+spot-sigma stress: supply ramp, disabled with the clock running, select changes, enable into each monitor
 .include $ROOT/cells/integrator.spice
 .include $ROOT/cells/spot_sigma.spice
 
@@ -14,11 +14,18 @@ rtin_n tin_n_source tin_n 1k
 * controls from the SoC at dvdd levels
 vclk clk_source 0 pulse(0 {vdd_logic} 5u 2n 2n 498n 1u)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 0 15u 0 15.002u {vdd_logic} 92u {vdd_logic} 92.002u 0)
+
+* enable with the test input and every select in turn, then enable straight into
+* each monitor, as the sequencer does
+ven en_source 0 pwl(0 0 15u 0 15.002u {vdd_logic} 92u {vdd_logic} 92.002u 0
++ 95u 0 95.002u {vdd_logic} 105u {vdd_logic} 105.002u 0
++ 108u 0 108.002u {vdd_logic} 118u {vdd_logic} 118.002u 0)
 ren en_source en 1k
-vsel0 sel0_source 0 pwl(0 0 62u 0 62.002u {vdd_logic} 72u {vdd_logic} 72.002u 0 78u 0 78.002u {vdd_logic})
+vsel0 sel0_source 0 pwl(0 0 62u 0 62.002u {vdd_logic} 72u {vdd_logic} 72.002u 0 78u 0 78.002u {vdd_logic}
++ 93u {vdd_logic} 93.002u 0 106u 0 106.002u {vdd_logic})
 rsel0 sel0_source sel0 1k
-vsel1 sel1_source 0 pwl(0 0 45u 0 45.002u {vdd_logic} 55u {vdd_logic} 55.002u 0 62u 0 62.002u {vdd_logic} 72u {vdd_logic} 72.002u 0)
+vsel1 sel1_source 0 pwl(0 0 45u 0 45.002u {vdd_logic} 55u {vdd_logic} 55.002u 0 62u 0 62.002u {vdd_logic} 72u {vdd_logic} 72.002u 0
++ 93u 0 93.002u {vdd_logic})
 rsel1 sel1_source sel1 1k
 vswap swap_source 0 pwl(0 0 85u 0 85.002u {vdd_logic})
 rswap swap_source swap 1k
@@ -32,7 +39,7 @@ xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
 save v(xdut.mux_p) v(xdut.mux_n) v(xdut.xint.leftp) v(xdut.xint.leftn)
-tran 5n 100u 0 20n
+tran 5n 119u 0 20n
 
 * every npn13G2 is diode-connected, so VCE is its collector voltage
 meas tran vce_ptat_1 max v(xdut.xbias.e1)

@@ -68,7 +68,7 @@ xmn_cmip rightp p1r slowp vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=
 xmp_cmip rightp p1rb slowp avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmn_cmin rightn p1r slown vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmp_cmin rightn p1rb slown avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* about 150 kohm, 45 ns with cs at typical, settled to 1e-4 within phase 1
+* about 150 kohm, 45 ns with cs at typical, about ten time constants in phase 1
 * In phase 1 the right plate steps by the charge that the input brings. Through the bare
 * switch the step reached the left plate before the mux path could take it, and lifted the
 * plate to 1.64 V and the mux output to 1.48 V. Each plate has its own resistor, so the
