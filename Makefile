@@ -55,6 +55,12 @@ blocks:
 select_change:
 	$(SIGNOFF) sim benches/select_change.toml select_change --corner slow_cold --samples 0 -j 2
 
+# whole-macro power-up cases at every corner, outside CI
+powerup: rtl layout
+	@status=0; for corner in typical slow_cold fast_hot; do \
+	  $(SIGNOFF) sim benches/powerup.toml powerup --corner $$corner --samples 0 -j 2 || status=1; \
+	done; exit $$status
+
 pending:
 	@cat signoff/pending
 

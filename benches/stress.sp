@@ -39,6 +39,9 @@ xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
 save v(xdut.mux_p) v(xdut.mux_n) v(xdut.xint.leftp) v(xdut.xint.leftn)
+* core npn13G2 without self-heating, as in the other whole-circuit decks
+altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
+altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
 tran 5n 119u 0 20n
 
 * every npn13G2 is diode-connected, so VCE is its collector voltage
