@@ -37,6 +37,38 @@ Sensing core and PTAT generator
    * - Timestep too small in an npn13G2 during a supply ramp with en high at −40 °C.
      - npn13G2 self-heating stalls ngspice near zero current when cold.
      - The dvbe bench raises en after the supply is up, with a 0.1 µs maximum step. The start-up bench keeps en with the supply and passes at every corner.
+   * - weak1 and weak2, the nodes between the generator's two 0.3/150 µm sink pMOS and their enable switch, fell to −13 V at slow_cold and −9.6 V at fast_hot in a 3 µs supply ramp with the switch open.
+     - They are floating drains, and the quasi-static channel charge of the long pair is drawn from them as avdd passes the threshold.
+     - The drain junctions of two off 0.45/0.5 µm nMOS hold both nodes above −0.6 V. wref moves by less than 0.1 mV, and dvbe_error is unchanged (−0.15 to +0.27 %, dvbe at three corners).
+
+Sensing core layout
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - LVS found no rppd in the layout ("the resistor has no EXTBlock (111/0)").
+     - Magic's GDS has no EXTBlock over rppd, and the body lies on PolyRes (128/0), so EXTBlock grown from the poly heads alone left the body uncovered.
+     - layout/extblock.py adds GatPoly plus PolyRes of each rppd cell, grown by 0.18 µm, on 111/0 inside that cell.
+   * - DRC LU.a: 36 P+ Activ regions in NWell more than 20 µm from an nSD-NWell tie.
+     - A ring around the 160 µm wide PMOS block was the only tie.
+     - An hv n-tap strip across the block in every channel between rows, joined to the ring.
+   * - DRC TGO.f: ThickGateOx narrower than 0.86 µm on the top of the n-tap ring.
+     - A 0.3 µm hv n-tap strip with no device within the bridging distance gets only 0.84 µm of ThickGateOx.
+     - Tie diffusion drawn 0.6 µm wide.
+   * - DRC Cnt.b at the joints of the tie strips and the ring.
+     - The contact rows of both strips overlapped.
+     - Strip contacts stop 0.6 µm short of each end.
+   * - Block dvbe bench, schematic, fast_hot at −40 °C: timestep too small in the core's npn13G2 once a replica unit was added for the operating-point print.
+     - The replica's gate loaded vbp and changed the start-up.
+     - The replica's gate and drain follow vbp and the generator's unit drain through controlled sources.
+   * - ngspice stopped on the core instance ("0 formal but 1 actual params") once the extracted core replaced the schematic.
+     - An extracted subcircuit takes no parameter, so selft=0 could no longer be passed to the core.
+     - The instance parameter is gone. The whole-circuit decks set rth=0 on the two core npn13G2 models with altermod, which is what selft=0 does in the kit's model. The block benches keep self-heating on.
 
 Comparator
 ----------
@@ -68,6 +100,18 @@ OTA and integrator
    * - The offset bench stopped with "timestep too small" at the node ib_ota, always at a clock_gen phase edge, at typical only. The same deck with bench phases ran cleanly.
      - Not found. Phase-line wire loads and the OTA bias decoupling, added on the way, did not cure it on their own.
      - A 1 ns maximum step in the offset bench, which costs 100 to 150 s a run.
+   * - Up to 1.64 V on the Cs input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and about 1.54 V in steady state (stress, typical).
+     - The right plate took vcmi through a bare transmission gate, and its phase-1 step (the input's charge plus the summing nodes' common-mode error) reached the left plate faster than the mux path could take it.
+     - An rppd of about 150 kΩ in each right plate's phase-1 path (45 ns with Cs at typical). The plates now reach 1.43 V at slow_cold and 1.50 V at fast_hot (stress, schematic core) for under 1 ns at the start of phase 1, from the channel charge of the closing switches.
+   * - While disabled, the plates and summing nodes kept the charge of the last conversion or of the supply ramp.
+     - Both phases are open while en is low.
+     - nMOS park switches on enb_h hold the left plates, right plates and summing nodes at vss. Enabling straight into a monitor lifts it to 0.78 V at most (stress, slow_cold and fast_hot).
+   * - The ota bench's operating point failed once vcmi came from a copy of the level network.
+     - A B-source current divided by a node voltage that starts at 0 V.
+     - A ΔVBE source across a copy of the PTAT resistor, with its current copied by an F source.
+   * - The select-change run stopped in an npn13G2 of the generator at 27 µs at slow_cold with reltol 1e-3.
+     - The start-up fragility of the whole macro (whole-circuit simulation, below).
+     - reltol 1e-4 in that deck, which runs outside CI.
 
 Clock generator
 ---------------
@@ -137,3 +181,9 @@ Whole-circuit simulation
    * - signoff notes for mean192 and stress that their operating point converged only through ngspice's transient fallback, so a node may float or be unsettled at the start.
      - Both start from supplies at 0 V with every block disabled, where the latches and the parked nodes have no defined DC level.
      - None yet. The figures are read long after the supply ramp, the start-up and the settle cycles of the sequencer, and the function bench, with the same start, had no such note.
+   * - Whole-macro power-up with en, sel and swap from bench sources at reltol 1e-3 (benches/powerup.sp: en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd) stops with "timestep too small" in the supply ramp (avdd 0.5 to 0.9 V) at typical and slow_cold, and at clock edges during start-up at fast_hot.
+     - The solution vector turns NaN after singular KLU refactors, with internal nodes of the PSP and r3_cmc models named singular. The npn13G2 named in the message is the last device to report non-convergence, not where the NaN starts. Removing any one of the mux, the comparator or the generator clears the avdd-only ramp, so no single block carries it. With self-heating on, the VBIC thermal limiter clears a NaN only once in an ngspice process.
+     - Open. Level-shifter outputs, reltol, trtol, abstol, bypass, trapezoidal integration, sparse, rshunt and uic were each tried and none cleared every case. The functional decks, started through the sequencer, ran through the ramp at every corner and input in a 12 µs sample of mean192 with gear and with trapezoidal integration.
+   * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
+     - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
+     - None with xtrtol. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 kept every ramp of the sample and the first 39 decisions unchanged, and takes 20 % less time.

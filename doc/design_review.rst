@@ -119,7 +119,52 @@ Cases from the second review of the plan
      - The rppd and rsil network of C1.
      - dvbe_error and dvbe_error_mismatch
 
+Review of the first circuit
+---------------------------
+
+The whole circuit at its first cut was reviewed the same way, by reading every netlist, bench and script and by whole-macro runs on a copy. The cases below are the ones it found, with the runs that cover them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A plain mean of 192 bits moves in steps of 2/192 = 0.0104 FS, and at 0 and ±0.5 FS the idle patterns (period 2 and 4) divide 192, so an offset up to about ±5 mV or a gain error up to about 1 % can still print raw_error_fs = 0.
+     - serious
+     - mean192 prints count_step_fs and the triangular-window reading of the same 192 bits (triangular_error_fs) beside the plain figure. The README states what the plain row resolves. The model comparison from the transistor run's integrator state belongs to the model, which is not built yet.
+     - mean192 at typical, vin_fs = 0, once as is and once with 5 mV added to tin_p (schematic, gear, reltol 1e-3): the plain mean moved from 0 to 0.0104 FS (one count) and the triangular reading from 0 to 0.0085 FS. At vin_fs = +0.5 both read exactly 0.5. tests/test_post.py checks the two figures with a known pattern.
+   * - V2
+     - The OTA input common mode follows charge balance on the summing node (vcmi + 0.75 V − the selected input's common mode), and the ota bench ran at one common mode only.
+     - moderate
+     - None to the circuit. The ota bench runs every loop figure at the input common mode of a 1.3 V test input and at 0.1 V (below the monitors), with vcmi from a copy of the integrator's level network. The rows hold from an OTA input common mode of 1.10 V (slow_cold, 1.3 V test input) to 2.74 V (fast_hot, 0.1 V), so the test input keeps 0.2 to 1.3 V on each pin. A conversion started 32 cycles after leaving a 1.3 V test input reads the nMOS monitor as one started 200 cycles after: 0.4233, 0.4242, 0.4233, 0.4223 FS for settle lengths 32 to 35, and 0.4233, 0.4223, 0.4233, 0.4242 FS for 200 to 203, where one count is 0.00095 FS.
+     - ota_gain, ota_phase_margin, ota_cm_phase_margin at two common modes and every corner; ``make select_change`` (slow_cold, schematic, reltol 1e-4, 47 CPU-minutes, outside CI)
+   * - V3
+     - The sequencer raises en and sets sel on the same edge, but enabling straight into a monitor select was never stressed, and the Cs input plates reached 1.64 V and the mux output 1.48 V after enable.
+     - serious
+     - Six park switches on enb_h hold the left plates, right plates and summing nodes at vss while disabled, and each right plate takes its phase-1 level through about 150 kΩ of rppd. The stress bench selects mon_n and then mon_p while disabled and enables into each. The plates still reach 1.43 V (slow_cold) and 1.50 V (fast_hot) for under 1 ns at the start of phase 1, from the channel charge of the closing switches, while the monitors stay at or below 0.78 V. Bringing the plates to 1.3 V needs the switch charge cut and was not attempted.
+     - npn_vce and lv_node at every corner (stress); plate_max_v printed
+   * - V4
+     - The function bench read its reference one cycle late: the decision counted on edge k + 2 was made on the sample taken 470 ns after edge k, but the trace was read at t − 1.03 µs.
+     - moderate
+     - The sample instant is two cycles less 470 ns before the counting edge. The README says what function_typical checks and what it resolves.
+     - tests/test_post.py (a known step that a half-cycle or one-cycle error moves); function_typical
+   * - V5
+     - The macro's simulation is fragile at start, and the avdd-before-dvdd ramp of the whole macro was open.
+     - serious
+     - Partly fixed: the floating drains of the generator's sink pair are clamped, and the plates and summing nodes are parked while disabled. The whole-macro power-up cases (en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd, benches/powerup.sp) still stop with "timestep too small" in the supply ramp at typical and slow_cold. The cause is not found (see the design notes), so the avdd-before-dvdd case stays open.
+     - ``make powerup`` (outside CI), recorded in the design notes; ptat_startup on the generator and extracted core
+   * - V6
+     - CI's spec check took 63 minutes on 8 cores against an aim of 30.
+     - moderate
+     - Trapezoidal integration in the whole-circuit decks (20 % fewer time points, the same first 39 decisions at typical), and a 64-cycle monitor reading in place of 128. Restoring ngspice's trtol of 7 under XSPICE would cut a cycle's cost six times, but stopped the supply ramp at every corner.
+     - CI wall time and the CPU table in the README
+
 Cases not run yet
 -----------------
 
-The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up while dvdd is still off was simulated for the level shifter alone. In the whole macro ngspice stopped with a timestep error in a disabled npn13G2 of the generator during that ramp, so the stress bench ramps both supplies together and this case stays open.
+The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up while dvdd is still off was simulated for the level shifter alone. In the whole macro (``make powerup``) ngspice stops with a timestep error during the supply ramp, so the stress bench ramps both supplies together and this case stays open.
