@@ -36,6 +36,9 @@ xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 .option method=gear reltol=1e-4 klu gmin=1e-10
 .control
 save v(bit) v(xdut.mon_n) v(xdut.xint.sump) v(xdut.xint.sumn)
+* core npn13G2 without self-heating, as in the other whole-circuit decks
+altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
+altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
 tran 5n 375u 0 20n
 meas tran ota_cm_test_v find v(xdut.xint.sump) at=35.5u
 meas tran ota_cm_monitor_v find v(xdut.xint.sump) at=370.5u
