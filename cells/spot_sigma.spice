@@ -10,8 +10,8 @@ xswap_shift avdd dvdd vss swap swap_h swapb_h level_up
 * bias and sensing
 * npn13G2 self-heating is off in the generator, because the kit model stalls ngspice
 * at zero current during supply ramps. The drawn core is simulated as its extracted
-* netlist, which takes no parameter, so its npn13G2 keep the kit's self-heating on.
-* The function reading is compared with the dVBE of the same run.
+* netlist, which takes no parameter, so the whole-circuit decks set rth=0 on its two
+* npn13G2 models instead. The function reading is compared with the dVBE of the same run.
 xbias avdd vss en_h enb_h vbp vbc ib_ota ib_int ptat_gen selft=0
 xcore avdd vss vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core
 
