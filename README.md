@@ -22,41 +22,15 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit fb60abd (22 to 23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. Every figure comes from the schematic, with estimated wire loads; no layout is drawn yet. Rows marked not measured belong to parts that are not built yet and stand in signoff/pending. That run ended in SIGNOFF FAIL only because two pending rows named stretch rows, which gate nothing; those rows have been removed, and every other failure was on the pending list. The goal monitor_separation_sigmas was 5.03, against 8 in the specification's stretch row.
+RESULTS_INTRO
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 |  | FS |  |  |  | not measured |
-| Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 |  | FS |  |  |  | not measured |
-| Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
-| Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000248 | FS | typical | 0.000248 | 0.000248 | met on the schematic |
-| Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22516 | mW | typical | 0.22516 | 0.22516 | met on the schematic |
-| Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.0306 | mV | typical, 3sigma of 20 samples | -6.0306 | 4.9877 | met on the schematic |
-| Offset left after the ramp trim (model) | at most 0.3 |  | mV |  |  |  | not measured |
-| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.26635 | % | fast_hot temp=125 | -0.15188 | 0.26635 | met on the schematic |
-| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.39059 | % | typical temp=125, 3sigma of 20 samples | -0.32122 | 0.39059 | met on the schematic |
-| OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 88.217 | dB | slow_cold | 88.217 | 89.233 | met on the schematic |
-| Differential loop phase margin in the integrating phase | at least 60 | 86.27 | deg | fast_hot | 86.27 | 87.482 | met on the schematic |
-| Common-mode feedback loop phase margin in the integrating phase | at least 60 | 88.384 | deg | fast_hot | 88.384 | 88.64 | met on the schematic |
-| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.472 | us | fast_hot | 3.551 | 21.472 | met on the schematic |
-| Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.84318 | V | slow_cold | 0.6596 | 0.84318 | met on the schematic |
-| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.97692 | V | typical | 0.92875 | 0.97692 | met on the schematic |
-| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 |  | C |  |  |  | not measured |
-| Temperature error after the 27 C trim, stretch | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.41856 | FS | slow_cold temp=27 | 0.41856 | 0.41856 | measured on the schematic (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.34848 | FS | fast_hot temp=27 | 0.34848 | 0.34848 | measured on the schematic (stretch) |
-| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0046393 | FS | typical, sigma of 8 samples | 0.0046393 | 0.0046393 | measured on the schematic (stretch) |
-| Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 |  |  |  |  |  | not measured |
-| Trim on the reference model: gain error | at most 1 |  | % |  |  |  | not measured |
-| Trim on the reference model: leak error | at most 0.02 |  |  |  |  |  | not measured |
-| Truncated or garbled captures that the trim accepted | at most 0 |  |  |  |  |  | not measured |
-| Failures of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Sensing core area, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+RESULTS_TABLE
 
+### What the whole-circuit rows resolve
+
+function_corners holds the plain mean of 192 bits at −0.5, 0 and +0.5 of full scale against the input, before any trim. The plain mean moves in steps of 2/192 = 0.0104 FS, and at these three inputs the modulator settles into idle patterns of period 2 and 4 that divide 192, so an offset of a few millivolts or a gain error near 1 % can leave the figure at 0. The bench therefore also prints count_step_fs and triangular_error_fs, the triangular-window reading of the same 192 bits. In one mean192 run at typical with 5 mV added to tin_p (vin_fs = 0, schematic core, gear integration), the plain mean moved by one count to 0.0104 FS and the triangular reading to 0.0085 FS, against 0 for both without the added 5 mV. At +0.5 FS both read exactly 0.5.
+
+function_typical checks the modulator and the sequencer in temperature mode, not the temperature. The sequencer swaps the two npn13G2 halfway through a 256-bit conversion, and the chopped triangular reading is compared with the core's own ΔVBE. That ΔVBE is read where Cs samples it, 470 ns into phase 1, two cycles before the clock edge that counts the resulting bit. The figure resolves about 1e-3 FS, the quantization of a 128-cycle triangular half. Temperature accuracy is the subject of temperature_error, which needs the model.
 
 ### Block benches
 
@@ -78,27 +52,45 @@ These benches are run outside CI by `make blocks` (`signoff sim benches/blocks.t
 
 The comparator offset has a σ of 4.4 mV over 20 mismatch samples at typical. A first-order modulator moves only its integrator state by it.
 
+## Sensing core layout
+
+![sensing core layout](doc/sense_core_layout.png)
+
+The sensing core is drawn by layout/sense_core.tcl from the kit's Magic device generators, with the kit's npn13G2 cell read from sg13g2_pr.gds (`make layout`, about 2 s). The 3-by-3 unit array and its cascodes sit in the middle of a 5-by-5 grid with the 1-unit at the centre and a ring of dummies tied to avdd, and every unit has the same stubs to its wiring tracks. The rsil legs of the two sides are interdigitated and the rppd legs placed side by side, with the two npn13G2 beside each other. signoff/sense_core.toml checks it with the kit's KLayout DRC deck (zero errors), netgen LVS (match) and C-only extraction, and runs the ΔVBE row on the extracted block at every corner. LVS cannot see the placement: a 1-unit moved to a corner of the array still matches, so the common centroid is held by the script alone. The picture is drawn by layout/plot.py (`make plot`).
+
+The figures below come from the sense_core configuration in the clean-clone run named under Results, on the extracted layout (the schematic column from `signoff sim signoff/sense_core.toml dvbe --schematic` at each corner and temperature). The unit operating point is that of a replica of one array unit that the bench biases from vbp and the generator's unit drain.
+
+| Item | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| ΔVBE error at −40, 27, 125 °C, extracted (%) | 0.0001, −0.0007, 0.032 | −0.079, −0.119, −0.147 | 0.108, 0.159, 0.271 |
+| ΔVBE error at −40, 27, 125 °C, schematic (%) | −0.004, −0.005, 0.027 | −0.083, −0.124, −0.153 | 0.104, 0.155, 0.266 |
+| unit gm/Id at −40 °C (1/V) | 4.50 | 4.64 | 4.34 |
+| unit Vgs − Vth at −40 °C (mV) | 412 | 398 | 429 |
+
+The drawn core covers 33,958 µm² and adds 875 fF of wiring capacitance, 337 fF of it on vbp. The long units run at a Vgs − Vth of about 0.4 V at −40 °C, which keeps the 1:8 ratio's mismatch at 150 µm² a unit within the ΔVBE budget.
+
 ## Tools
 
-The project needs these tools on the machine, where the `chip` image has them: `signoff` (the sign-off command of this workplace), ngspice 45 with the XSPICE d_cosim model and ngspice's ivlng.so, Icarus Verilog 13, and the IHP SG13G2 PDK under `PDK_ROOT`. Python packages are listed in requirements.txt and installed by make. `signoff` judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure on signoff/pending.
+The project needs these tools on the machine, where the `chip` image has them: `signoff` (the sign-off command of this workplace), ngspice 45 with the XSPICE d_cosim model and ngspice's ivlng.so, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), and the IHP SG13G2 PDK under `PDK_ROOT`. Python packages are listed in requirements.txt and installed by make. `signoff` judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure on signoff/pending.
 
 ## Use
 
-    make signoff    # builds the logic for the benches and runs signoff on every configuration in signoff/
+    make signoff    # builds the logic and the core layout, and runs signoff on every configuration in signoff/
     make test       # installs the Python packages and runs the tests
 
-.ci/run runs both and prints signoff/pending.
+.ci/run runs both and prints signoff/pending. Outside CI, `make layout` and `make plot` draw the core and its picture, `make blocks` runs the block benches, `make select_change` the settling after a select change (slow_cold, about 50 minutes), and `make powerup` the whole-macro power-up cases at three corners.
 
 ## Sources
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ptat_gen, sense_core, input_mux, ota, integrator, comparator, level_up, clock_gen, and the analog top spot_sigma |
+| layout/ | Magic script of the sensing core, its EXTBlock step and the plot of its picture |
 | rtl/spot_sigma_seq.sv | sequencer: en, sel, swap at half of a conversion, triangular-window and plain decimation of each half |
 | benches/ | ngspice decks, the d_cosim harness of the sequencer and its Icarus wrapper |
 | spotsigma/ | decimation and the post-processing of the whole-circuit benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the decimation and the post-processing, with their cases |
+| signoff/ | sign-off configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits and the pending list |
+| tests/ | pytest tests of the decimation and the post-processing, with their cases, and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and the attempts at the ΔVBE row |
 
 ## Ports of the macro
@@ -118,17 +110,8 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-Wall time of each run in that .ci/run, from its deck to its log, with eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time. The spec check took 4041 s in all.
+CPU_INTRO
 
-| Bench | Runs | Longest run (min) | Sum (min) |
-|---|---|---|---|
-| mean192 | 9 | 25.6 | 221.4 |
-| function | 1 | 31.3 | 31.3 |
-| monitor | 10 | 18.9 | 179.3 |
-| stress | 3 | 9.8 | 28.8 |
-| offset | 20 | 1.8 | 33.2 |
-| dvbe | 69 | under 0.1 | 2.3 |
-| startup | 3 | 0.1 | 0.3 |
-| ota | 3 | under 0.1 | under 0.1 |
+CPU_TABLE
 
-One clock cycle of the whole macro costs about 6 s at reltol=1e-3, so CI takes about 70 minutes on 8 cores, against the 30 minutes aimed for. The whole-circuit runs dominate, and the 8-sample spread of the monitor code alone takes about a quarter of the time.
+CPU_OUTRO
