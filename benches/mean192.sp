@@ -10,9 +10,8 @@ rtin_p tin_p_source tin_p 1k
 vtin_n tin_n_source 0 pwl(0 0 3u {0.75 - vin_fs / 2})
 rtin_n tin_n_source tin_n 1k
 
-* trapezoidal integration takes about a fifth fewer time points than gear here, with
-* the same bits over the first 39 decisions at typical
-.option method=trap reltol=1e-3 klu gmin=1e-10
+* gear, because trapezoidal integration stops at clock edges in the generator's npn13G2
+.option method=gear reltol=1e-3 klu gmin=1e-10
 .control
 save v(en) v(bit)
 * core npn13G2 without self-heating, as the generator's selft=0, because the kit's
