@@ -34,7 +34,7 @@ cbit bit 0 30f
 xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 
 * reltol=1e-4 and trapezoidal integration, because with the controls driven straight
-* from the bench gear stopped at a clock edge at typical and at slow_cold
+* from the bench gear stopped at a clock edge at slow_cold
 .option method=trap reltol=1e-4 klu
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)

@@ -183,7 +183,7 @@ Whole-circuit simulation
      - None yet. The figures are read long after the supply ramp, the start-up and the settle cycles of the sequencer, and the function bench, with the same start, had no such note.
    * - Whole-macro power-up with en, sel and swap from bench sources at reltol 1e-3 (benches/powerup.sp: en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd) stops with "timestep too small" in the supply ramp (avdd 0.5 to 0.9 V) at typical and slow_cold, and at clock edges during start-up at fast_hot.
      - The solution vector turns NaN after singular KLU refactors, with internal nodes of the PSP and r3_cmc models named singular. The npn13G2 named in the message is the last device to report non-convergence, not where the NaN starts. Removing any one of the mux, the comparator or the generator clears the avdd-only ramp, so no single block carries it. With self-heating on, the VBIC thermal limiter clears a NaN only once in an ngspice process.
-     - Open. Level-shifter outputs, reltol, trtol, abstol, bypass, trapezoidal integration, sparse, rshunt and uic were each tried and none cleared every case. The functional decks, started through the sequencer, ran through the ramp at every corner and input in a 12 µs sample of mean192 with gear and with trapezoidal integration.
+     - Open. Level-shifter outputs, reltol, trtol, abstol, bypass, trapezoidal integration, sparse, rshunt and uic were each tried and none cleared every case. The functional decks, started through the sequencer, ran through the ramp at every corner and input in a 12 µs sample of mean192.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
-     - None with xtrtol. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 kept every ramp of the sample and the first 39 decisions unchanged, and takes 20 % less time.
+     - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear. Only the stress bench (reltol 1e-4) uses trapezoidal integration, because there gear stopped at a clock edge at slow_cold and trapezoidal integration ran at every corner.
