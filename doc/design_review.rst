@@ -161,7 +161,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V6
      - CI's spec check took 63 minutes on 8 cores against an aim of 30.
      - moderate
-     - A 64-cycle monitor reading in place of 128, the longest benches started first, and trapezoidal integration in the stress bench. Trapezoidal integration in the functional decks (20 % fewer time points) stopped at clock edges once the plates were parked, and restoring ngspice's trtol of 7 under XSPICE, which would cut a cycle's cost six times, stopped the supply ramp at every corner (design notes). CI_RESULT
+     - A 64-cycle monitor reading in place of 128, and trapezoidal integration in the stress bench. Trapezoidal integration in the functional decks (20 % fewer time points) stopped at clock edges once the plates were parked, and restoring ngspice's trtol of 7 under XSPICE, which would cut a cycle's cost six times, stopped the supply ramp at every corner (design notes). CI_RESULT
      - CI wall time and the CPU table in the README
 
 Cases not run yet
