@@ -105,7 +105,7 @@ OTA and integrator
      - An rppd of about 150 kΩ in each right plate's phase-1 path (45 ns with Cs at typical). The plates now reach 1.43 V at slow_cold and 1.50 V at fast_hot (stress, schematic core) for under 1 ns at the start of phase 1, from the channel charge of the closing switches.
    * - While disabled, the plates and summing nodes kept the charge of the last conversion or of the supply ramp.
      - Both phases are open while en is low.
-     - nMOS park switches on enb_h hold the left plates, right plates and summing nodes at vss. Enabling straight into a monitor lifts it to 0.78 V at most (stress, slow_cold and fast_hot).
+     - nMOS park switches on enb_h hold the left plates, right plates and summing nodes at vss. With enable straight into a monitor, the sg13_lv nodes stay at or below 0.73 V (stress at three corners, clean-clone run).
    * - The ota bench's operating point failed once vcmi came from a copy of the level network.
      - A B-source current divided by a node voltage that starts at 0 V.
      - A ΔVBE source across a copy of the PTAT resistor, with its current copied by an F source.

@@ -146,7 +146,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V3
      - The sequencer raises en and sets sel on the same edge, but enabling straight into a monitor select was never stressed, and the Cs input plates reached 1.64 V and the mux output 1.48 V after enable.
      - serious
-     - Six park switches on enb_h hold the left plates, right plates and summing nodes at vss while disabled, and each right plate takes its phase-1 level through about 150 kΩ of rppd. The stress bench selects mon_n and then mon_p while disabled and enables into each. The plates still reach 1.43 V (slow_cold) and 1.50 V (fast_hot) for under 1 ns at the start of phase 1, from the channel charge of the closing switches, while the monitors stay at or below 0.78 V. Bringing the plates to 1.3 V needs the switch charge cut and was not attempted.
+     - Six park switches on enb_h hold the left plates, right plates and summing nodes at vss while disabled, and each right plate takes its phase-1 level through about 150 kΩ of rppd. The stress bench selects mon_n and then mon_p while disabled and enables into each. In the clean-clone run the plates still reach 1.43 V (slow_cold), 1.46 V (typical) and 1.50 V (fast_hot) for under 1 ns at the start of phase 1, from the channel charge of the closing switches, while the sg13_lv nodes stay at or below 0.73 V and VCE at or below 0.83 V. Bringing the plates to 1.3 V needs the switch charge cut and was not attempted.
      - npn_vce and lv_node at every corner (stress); plate_max_v printed
    * - V4
      - The function bench read its reference one cycle late: the decision counted on edge k + 2 was made on the sample taken 470 ns after edge k, but the trace was read at t − 1.03 µs.
@@ -161,7 +161,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V6
      - CI's spec check took 63 minutes on 8 cores against an aim of 30.
      - moderate
-     - A 64-cycle monitor reading in place of 128, and trapezoidal integration in the stress bench. Trapezoidal integration in the functional decks (20 % fewer time points) stopped at clock edges once the plates were parked, and restoring ngspice's trtol of 7 under XSPICE, which would cut a cycle's cost six times, stopped the supply ramp at every corner (design notes). CI_RESULT
+     - A 64-cycle monitor reading in place of 128, and trapezoidal integration in the stress bench. Trapezoidal integration in the functional decks (20 % fewer time points) stopped at clock edges once the plates were parked, and restoring ngspice's trtol of 7 under XSPICE, which would cut a cycle's cost six times, stopped the supply ramp at every corner (design notes). The spec check took 3842 s (64 minutes) in the clean-clone run against 4041 s before, so the 45-minute aim is not met. At typical, the plain 192-bit mean read no error at any of the three inputs before and after. Its triangular reading read exactly 0 and 0.5 at 0 and +0.5 FS before (schematic core) and after, and −0.4970 at −0.5 FS after. function_typical read 0.000248 FS before and 0.000019 FS after, both within its 1e-3 FS resolution. The monitor codes moved by 2 to 4 counts of the 64-cycle window (0.4186 to 0.4118 FS at slow_cold, 0.3485 to 0.3346 FS at fast_hot), between runs that also differ in the circuit (drawn core, parked plates), so the effect of the shorter window alone was not isolated. At typical without mismatch the nMOS monitor code read 0.3845 FS over 128 cycles before and 0.3860 FS over 64 cycles after (one count is 0.0037 FS), with mon_n at 0.3832 V in both runs.
      - CI wall time and the CPU table in the README
 
 Cases not run yet

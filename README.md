@@ -22,9 +22,40 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
 
 ## Results
 
-RESULTS_INTRO
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 9ad6b4f (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents and comments only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and SIGNOFF OPEN for signoff/spot_sigma.toml, with every failing item on signoff/pending. Rows marked not measured belong to parts that are not built yet. signoff words every row of a models configuration as met on the schematic, but in this run every bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The ΔVBE row reads 0.27089 %, the figure of the extracted block, against 0.2662 % on its schematic. The goal monitor_separation_sigmas was 5.35, against 8 in the specification's stretch row.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 |  | FS |  |  |  | not measured |
+| Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 |  | FS |  |  |  | not measured |
+| Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
+| Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 1.9e-05 | FS | typical | 1.9e-05 | 1.9e-05 | met on the schematic |
+| Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22509 | mW | typical | 0.22509 | 0.22509 | met on the schematic |
+| Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1926 | mV | typical, 3sigma of 20 samples | -6.1926 | 5.0428 | met on the schematic |
+| Offset left after the ramp trim (model) | at most 0.3 |  | mV |  |  |  | not measured |
+| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27089 | % | fast_hot temp=125 | -0.14717 | 0.27089 | met on the schematic |
+| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | -0.42598 | % | typical temp=125, 3sigma of 20 samples | -0.42598 | 0.40508 | met on the schematic |
+| OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 87.581 | dB | slow_cold | 87.581 | 89.19 | met on the schematic |
+| Differential loop phase margin in the integrating phase | at least 60 | 86.115 | deg | fast_hot | 86.115 | 87.661 | met on the schematic |
+| Common-mode feedback loop phase margin in the integrating phase | at least 60 | 88.232 | deg | fast_hot | 88.232 | 90.212 | met on the schematic |
+| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.772 | us | fast_hot | 3.8267 | 21.772 | met on the schematic |
+| Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82507 | V | slow_cold | 0.63836 | 0.82507 | met on the schematic |
+| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72841 | V | slow_cold | 0.63921 | 0.72841 | met on the schematic |
+| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 |  | C |  |  |  | not measured |
+| Temperature error after the 27 C trim, stretch | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.41176 | FS | slow_cold temp=27 | 0.41176 | 0.41176 | measured on the schematic (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.33456 | FS | fast_hot temp=27 | 0.33456 | 0.33456 | measured on the schematic (stretch) |
+| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0048137 | FS | typical, sigma of 8 samples | 0.0048137 | 0.0048137 | measured on the schematic (stretch) |
+| Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 |  |  |  |  |  | not measured |
+| Trim on the reference model: gain error | at most 1 |  | % |  |  |  | not measured |
+| Trim on the reference model: leak error | at most 0.02 |  |  |  |  |  | not measured |
+| Truncated or garbled captures that the trim accepted | at most 0 |  |  |  |  |  | not measured |
+| Failures of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Sensing core area, reported | no limit | 33958 | um2 | the bounding box of sense_core | 33958 | 33958 | measured (stretch) |
 
 ### What the whole-circuit rows resolve
 
@@ -110,8 +141,21 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-CPU_INTRO
+Wall time of each run in the clean-clone run named under Results, from its deck to its log, with up to eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time. The spec check of spot_sigma took 3842 s and the whole of .ci/run 64 minutes (sense_core's configuration took under a minute of it). The previous column is the run before the core was drawn (4041 s).
 
-CPU_TABLE
+| Bench | Runs | Longest run (min) | Sum (min) | Sum before (min) |
+|---|---|---|---|---|
+| mean192 | 9 | 28.1 | 241.0 | 221.4 |
+| function | 1 | 35.5 | 35.5 | 31.3 |
+| monitor | 10 | 12.8 | 121.0 | 179.3 |
+| offset | 20 | 2.2 | 40.1 | 33.2 |
+| stress | 3 | 11.2 | 32.9 | 28.8 |
+| dvbe | 69 | 0.1 | 3.5 | 2.3 |
+| startup | 3 | 0.2 | 0.5 | 0.3 |
+| ota | 3 | under 0.1 | 0.1 | under 0.1 |
 
-CPU_OUTRO
+One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, so the spec check takes about 64 minutes on 8 cores, against the 45 minutes aimed for. The shorter monitor reading saved about 58 CPU-minutes, and the 192-bit runs took 20 CPU-minutes more with the drawn core and the parked plates in them. The function run starts only after the first 192-bit runs finish, so it ends the check. Two faster settings were tried and rejected (design notes): ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, stopped the supply ramp at every corner, and trapezoidal integration, a fifth faster, stopped at clock edges in most functional runs once the plates were parked.
+
+## Open items
+
+Besides the parts that are not built yet, signoff/pending lists two open cases of the circuit. The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) stop with "timestep too small" in the supply ramp at typical and slow_cold, so the avdd-before-dvdd case is not shown. The cause is not found, and the design notes record what was tried. The Cs input plates reach 1.43 to 1.50 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
