@@ -52,7 +52,7 @@ blocks:
 	done
 
 # settling after a select change, whole macro at slow_cold, outside CI (about 50 minutes)
-select_change:
+select_change: layout
 	$(SIGNOFF) sim benches/select_change.toml select_change --corner slow_cold --samples 0 -j 2
 
 # whole-macro power-up cases at every corner, outside CI

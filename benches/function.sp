@@ -18,7 +18,7 @@ save v(xdut.vbe_a) v(xdut.vbe_b) v(en) v(avdd_source) v(dvdd_source) i(vavdd) i(
 * thermal network stalls ngspice at zero current and an extracted core takes no selft
 altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
 altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
-tran 5n 304u 0 20n
+tran 5n 301u 0 20n
 let dvbe = v(xdut.vbe_a) - v(xdut.vbe_b)
 wrdata dvbe.txt dvbe
 let supply_power = -(v(avdd_source) * i(vavdd) + v(dvdd_source) * i(vdvdd))

@@ -14,17 +14,6 @@ asequencer [clk_d rst_n_d bit_d] [en_d sel1_d sel0_d swap_d] sequencer
 atx [en_d sel1_d sel0_d swap_d] [en_q sel1_q sel0_q swap_q] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=100p t_fall=100p)
 
-* kit output buffers of the logic
-xbuf_en en en_q dvdd 0 sg13g2_buf_1
-xbuf_sel1 sel1 sel1_q dvdd 0 sg13g2_buf_1
-xbuf_sel0 sel0 sel0_q dvdd 0 sg13g2_buf_1
-xbuf_swap swap swap_q dvdd 0 sg13g2_buf_1
-
-* routing to the macro
-cen en 0 20f
-csel1 sel1 0 20f
-csel0 sel0 0 20f
-cswap swap 0 20f
-cbit bit 0 30f
+.include $ROOT/benches/logic_buffers.spice
 
 xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma

@@ -18,6 +18,6 @@ save v(en) v(bit)
 * thermal network stalls ngspice at zero current and an extracted core takes no selft
 altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
 altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
-tran 5n 240u 0 20n
+tran 5n 237u 0 20n
 .endc
 .end

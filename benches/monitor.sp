@@ -17,7 +17,7 @@ save v(en) v(xdut.mon_n)
 * thermal network stalls ngspice at zero current and an extracted core takes no selft
 altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
 altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
-tran 5n 112u 0 20n
+tran 5n 109u 0 20n
 meas tran mon_n_v find v(xdut.mon_n) at=100u
 echo "mon_n_v = $&mon_n_v"
 .endc

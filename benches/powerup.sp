@@ -41,7 +41,10 @@ xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 * ideal generator dVBE, kT/q ln 8
 bideal ideal 0 v='8.617333e-5 * (temper + 273.15) * ln(8)'
 
-.option method=gear reltol=1e-3 klu gmin=1e-10
+* the whole-circuit option set (trtol 1 as XSPICE sets it in the sequencer decks) and a 1 ns
+* maximum step: with 20 ns, or at the default trtol of 7, cases stopped with a NaN solution
+* at switching events in the ramp, at enable and at clock edges (design notes)
+.option method=gear reltol=1e-3 klu gmin=1e-10 trtol=1
 .control
 save v(xdut.xbias.e2) v(xdut.xbias.e8) v(xdut.mon_n) v(xdut.mon_p) v(ideal)
 
@@ -64,7 +67,7 @@ repeat 4
   reset
   altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
   altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
-  tran 5n $stop_at[$&index] 0 20n
+  tran 0.5n $stop_at[$&index] 0 1n
 
   * a run that stopped early leaves its case, and time_us, unprinted
   let stop = $stop_at[$&index]

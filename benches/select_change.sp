@@ -19,16 +19,7 @@ vsel1 sel1_q 0 pwl(0 0 36.005u 0 36.0052u {vdd_logic})
 vsel0 sel0_q 0 0
 vswap swap_q 0 0
 
-* kit output buffers of the logic
-xbuf_en en en_q dvdd 0 sg13g2_buf_1
-xbuf_sel1 sel1 sel1_q dvdd 0 sg13g2_buf_1
-xbuf_sel0 sel0 sel0_q dvdd 0 sg13g2_buf_1
-xbuf_swap swap swap_q dvdd 0 sg13g2_buf_1
-cen en 0 20f
-csel1 sel1 0 20f
-csel0 sel0 0 20f
-cswap swap 0 20f
-cbit bit 0 30f
+.include $ROOT/benches/logic_buffers.spice
 
 xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 

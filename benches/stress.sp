@@ -33,9 +33,9 @@ cbit bit 0 30f
 
 xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 
-* reltol=1e-4 and trapezoidal integration, because with the controls driven straight
-* from the bench gear stopped at a clock edge at slow_cold
-.option method=trap reltol=1e-4 klu
+* the whole-circuit option set: gear, reltol 1e-3, KLU, and trtol 1 as XSPICE sets it in
+* the sequencer decks; at ngspice's default trtol of 7 this deck stopped at clock edges
+.option method=gear reltol=1e-3 klu gmin=1e-10 trtol=1
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
 save v(xdut.mux_p) v(xdut.mux_n) v(xdut.xint.leftp) v(xdut.xint.leftn)

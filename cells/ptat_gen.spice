@@ -89,8 +89,10 @@ xmsink ok wref vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.
 xmclamp1 weak1 vss vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmclamp2 weak2 vss vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmcopy ok vbp avdd avdd sg13_hv_pmos w=2u l=25u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xminj inj ok avdd avdd sg13_hv_pmos w=1u l=6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xminjen vg enb_h inj avdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* The injector drives vg directly: xmoffk holds its gate at avdd while disabled. An enable
+* switch in series left a node between two off pMOS, which the channel charge of both gates
+* kicked to -4.5 V at enable (7.7 V across the injector).
+xminj vg ok avdd avdd sg13_hv_pmos w=1u l=6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * disable
 xmoffp vbp en_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u

@@ -40,6 +40,9 @@ Sensing core and PTAT generator
    * - weak1 and weak2, the nodes between the generator's two 0.3/150 µm sink pMOS and their enable switch, fell to −13 V at slow_cold and −9.6 V at fast_hot in a 3 µs supply ramp with the switch open.
      - They are floating drains, and the quasi-static channel charge of the long pair is drawn from them as avdd passes the threshold.
      - The drain junctions of two off 0.45/0.5 µm nMOS hold both nodes above −0.6 V. wref moves by less than 0.1 mV, and dvbe_error is unchanged (−0.15 to +0.27 %, dvbe at three corners).
+   * - inj, the node between the start-up injector (gate ok) and its enable switch (gate enb_h), fell to −4.5 V for about 1 ns at enable in whole-macro power-up runs at typical (7.7 V across the injector).
+     - Both pMOS are off while disabled, so inj floats, and the channel charge of the two gates turning on at enable was drawn from it, which also dragged ok down through the injector's gate.
+     - The enable switch is gone and the injector drives vg directly: xmoffk already holds its gate at avdd while disabled. A node parked at avdd in its place still fell to −4.0 V, so parking alone was not enough. ptat_startup reads 3.8 µs at slow_cold (startup bench), and dvbe_error at typical is unchanged (0.032 % at 125 °C).
 
 Sensing core layout
 -------------------
@@ -155,6 +158,9 @@ Input multiplexer
    * - With 3 µm devices on both sides the gap was 2.3 ns, but a stray path's gate drive reached 0.71 V at fast_hot.
      - The opening edges were as slow as the closing ones.
      - Long devices on the closing side only, which brought the stray drive to 0.04 to 0.08 V.
+   * - The inner nodes of the second-level select stacks reached −3.7 V (lower_s1) and +4.8 V (upper_s2) for under 1 ns in whole-macro power-up runs, at enable and in the supply ramp.
+     - While disabled both devices around each node are off, so the node floats, and the channel charge of the long (3 µm) stack devices is drawn from it when their gates switch.
+     - lower_s1 is held at avdd and upper_s2 at vss while disabled by two 0.45/0.5 µm park devices. lower_s1 still dips to −1.3 V for under 1 ns at enable (power-up runs at typical), from the gate that closes on it; the input_mux block bench at slow_cold is unchanged (bbm gap 2.2 ns).
 
 Whole-circuit simulation
 ------------------------
@@ -181,9 +187,9 @@ Whole-circuit simulation
    * - signoff notes for mean192 and stress that their operating point converged only through ngspice's transient fallback, so a node may float or be unsettled at the start.
      - Both start from supplies at 0 V with every block disabled, where the latches and the parked nodes have no defined DC level.
      - None yet. The figures are read long after the supply ramp, the start-up and the settle cycles of the sequencer, and the function bench, with the same start, had no such note.
-   * - Whole-macro power-up with en, sel and swap from bench sources at reltol 1e-3 (benches/powerup.sp: en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd) stops with "timestep too small" in the supply ramp (avdd 0.5 to 0.9 V) at typical and slow_cold, and at clock edges during start-up at fast_hot.
-     - The solution vector turns NaN after singular KLU refactors, with internal nodes of the PSP and r3_cmc models named singular. The npn13G2 named in the message is the last device to report non-convergence, not where the NaN starts. Removing any one of the mux, the comparator or the generator clears the avdd-only ramp, so no single block carries it. With self-heating on, the VBIC thermal limiter clears a NaN only once in an ngspice process.
-     - Open. Level-shifter outputs, reltol, trtol, abstol, bypass, trapezoidal integration, sparse, rshunt and uic were each tried and none cleared every case. The functional decks, started through the sequencer, ran through the ramp at every corner and input in a 12 µs sample of mean192.
+   * - Whole-macro power-up with en, sel and swap from bench sources at reltol 1e-3 (benches/powerup.sp: en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd) stopped with "timestep too small" in the supply ramp (avdd 0.5 to 0.9 V), at enable and at clock edges, at every corner with a 20 ns maximum step.
+     - The whole solution turns NaN within one time step, at a switching event: a level shifter or latch resolving as avdd passes the thresholds, a clock edge, or enable. The npn13G2 named in the message is the first device that reports non-convergence, not the origin: in the en-with-the-supplies case at slow_cold, the run stops at 0.77 µs with the kit's devices, with Gummel-Poon transistors in place of the kit's npn13G2, and with ideal resistors in place of the r3_cmc models; at typical the two substitutions move the stop from 0.66 µs to 2.0 and 4.1 µs. After the stop every device reads NaN (``show all``). The Sparse solver in place of KLU, cshunt of 1 fF on every node, trtol 1 without XSPICE and reltol 1e-4 each left some cases stopping; which case stops changes with any change of the step sequence. The same symptom is open on the kit (IHP-Open-PDK issue 765, "Convergence issues in transient simulation with switched HBT devices"), where convergence also needed a short time step.
+     - A 1 ns maximum step in the power-up bench, with the whole-circuit decks' reltol 1e-3, gear and KLU, and the floating inner nodes fixed (entries above). The functional decks keep their 20 ns step: their sequencer raises en only after the supplies and the reset, and they ran through the ramp at every corner and input in the clean-clone run.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear. Only the stress bench (reltol 1e-4) uses trapezoidal integration, because there gear stopped at a clock edge at slow_cold and trapezoidal integration ran at every corner.

@@ -26,7 +26,7 @@ set pmos_cascode [device sg13_hv_pmos w 6 l 2 nf 1 botc 0]
 set pmos_limiter [device sg13_hv_pmos w 1 l 10 nf 1 botc 0]
 set nmos_switch [device sg13_hv_nmos w 2 l 0.5 nf 1 botc 0]
 set nmos_off [device sg13_hv_nmos w 0.45 l 0.5 nf 1 botc 0]
-set lv_nmos [device sg13_lv_nmos w 1 l 2 nf 1 botc 0]
+set lv_nmos [device sg13_lv_nmos w 6 l 2 nf 1 botc 0]
 set lv_pmos [device sg13_lv_pmos w 4 l 2 nf 1 botc 0]
 # 'bar 0' draws square contacts, because the deck refuses Magic's contact bars (CntB.h1)
 set rsil_leg [device rsil w 0.5 l 53.5 nx 1 bar 0 guard 0]
