@@ -67,3 +67,8 @@ Each attempt below changes only the size of the lv nMOS monitor (xmonn in cells/
 Area at the same W/L lowers the mismatch but also the separation, because a longer device moves further into strong inversion where the mirror current's resistor corner (lower current at slow, higher at fast) cancels part of the threshold shift. A wider device at the same length runs at a lower current density, deeper in weak inversion, where its VGS follows the threshold: the separation stays near 66 mV while the mismatch falls with the area.
 
 The 6/2 µm device is in cells/sense_core.spice and in layout/sense_core.tcl. Wider devices separate further, but they bring mon_n at fast_hot below 0.21 V. The ota bench covers an input common mode down to 0.1 V, which the monitor (input common mode mon_n/2) meets at 0.107 V with 6/2 µm, and would leave with 8/2 µm (0.098 V). The row is judged in CI on the modulator's code with the extracted core; the README gives that run's figure.
+
+Result on the code
+------------------
+
+The clean-clone run of commit b060374 (extracted core) read codes of 0.2794 FS at slow_cold and 0.2206 FS at fast_hot, and 0.2353 to 0.2500 FS over the 8 samples at typical, so monitor_separation_sigmas was 3.44, below the 5.35 of the 1/2 µm device. The separation of the codes, 0.059 FS, is close to the block runs' 0.066 V, but the code's spread is not the monitor's: the 8 codes fall on 4 steps of the 64-cycle reading (0.0037 FS each) and include the modulator's offset (about 2 mV σ from input_offset). The block runs of the monitor voltage do not predict the code's σ, and the row is not met. A next attempt has to be judged on the code itself, with the modulator's offset and the reading's step in the budget.

@@ -22,30 +22,30 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit 9ad6b4f (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents and comments only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and SIGNOFF OPEN for signoff/spot_sigma.toml, with every failing item on signoff/pending. Rows marked not measured belong to parts that are not built yet. signoff words every row of a models configuration as met on the schematic, but in this run every bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The ΔVBE row reads 0.27089 %, the figure of the extracted block, against 0.2662 % on its schematic. The goal monitor_separation_sigmas was 5.35, against 8 in the specification's stretch row.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit b060374 (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and SIGNOFF OPEN for signoff/spot_sigma.toml, with every failing item on signoff/pending. Rows marked not measured belong to parts that are not built yet. signoff words every row of a models configuration as met on the schematic, but in this run every bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The ΔVBE row reads 0.27093 %, the figure of the extracted block. The goal monitor_separation_sigmas was 3.44 with the 6/2 µm nMOS monitor, against 5.35 with the 1/2 µm device in the run of commit 9ad6b4f and 8 in the specification's stretch row (doc/attempts/monitor_separation.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 |  | FS |  |  |  | not measured |
 | Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 |  | FS |  |  |  | not measured |
 | Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
-| Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 1.9e-05 | FS | typical | 1.9e-05 | 1.9e-05 | met on the schematic |
-| Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22509 | mW | typical | 0.22509 | 0.22509 | met on the schematic |
+| Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000221 | FS | typical | 0.000221 | 0.000221 | met on the schematic |
+| Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22517 | mW | typical | 0.22517 | 0.22517 | met on the schematic |
 | Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1926 | mV | typical, 3sigma of 20 samples | -6.1926 | 5.0428 | met on the schematic |
 | Offset left after the ramp trim (model) | at most 0.3 |  | mV |  |  |  | not measured |
-| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27089 | % | fast_hot temp=125 | -0.14717 | 0.27089 | met on the schematic |
-| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | -0.42598 | % | typical temp=125, 3sigma of 20 samples | -0.42598 | 0.40508 | met on the schematic |
+| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27093 | % | fast_hot temp=125 | -0.1472 | 0.27093 | met on the schematic |
+| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.40914 | % | typical temp=125, 3sigma of 20 samples | -0.3674 | 0.40914 | met on the schematic |
 | OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 87.581 | dB | slow_cold | 87.581 | 89.19 | met on the schematic |
 | Differential loop phase margin in the integrating phase | at least 60 | 86.115 | deg | fast_hot | 86.115 | 87.661 | met on the schematic |
 | Common-mode feedback loop phase margin in the integrating phase | at least 60 | 88.232 | deg | fast_hot | 88.232 | 90.212 | met on the schematic |
-| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.772 | us | fast_hot | 3.8267 | 21.772 | met on the schematic |
-| Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82507 | V | slow_cold | 0.63836 | 0.82507 | met on the schematic |
-| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72841 | V | slow_cold | 0.63921 | 0.72841 | met on the schematic |
+| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.892 | us | fast_hot | 3.7848 | 21.892 | met on the schematic |
+| Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82686 | V | slow_cold | 0.63846 | 0.82686 | met on the schematic |
+| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72658 | V | slow_cold | 0.63661 | 0.72658 | met on the schematic |
 | Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 |  | C |  |  |  | not measured |
 | Temperature error after the 27 C trim, stretch | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.41176 | FS | slow_cold temp=27 | 0.41176 | 0.41176 | measured on the schematic (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.33456 | FS | fast_hot temp=27 | 0.33456 | 0.33456 | measured on the schematic (stretch) |
-| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0048137 | FS | typical, sigma of 8 samples | 0.0048137 | 0.0048137 | measured on the schematic (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.27941 | FS | slow_cold temp=27 | 0.27941 | 0.27941 | measured on the schematic (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.22059 | FS | fast_hot temp=27 | 0.22059 | 0.22059 | measured on the schematic (stretch) |
+| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0057082 | FS | typical, sigma of 8 samples | 0.0057082 | 0.0057082 | measured on the schematic (stretch) |
 | Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 |  |  |  |  |  | not measured |
 | Trim on the reference model: gain error | at most 1 |  | % |  |  |  | not measured |
 | Trim on the reference model: leak error | at most 0.02 |  |  |  |  |  | not measured |
@@ -67,19 +67,6 @@ function_typical checks the modulator and the sequencer in temperature mode, not
 
 These benches are run outside CI by `make blocks` (`signoff sim benches/blocks.toml BENCH --corner CORNER`). The figures below come from those runs on the schematic, with estimated wire loads.
 
-| Block | Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| level_up | rise and fall delay (ns) | 2.12, 1.46 | 2.40, 2.29 | 2.13, 1.10 |
-| level_up | output with dvdd off (V) | 7e-10 | 2e-12 | 4.4e-7 |
-| clock_gen | non-overlap (ns) | 13.4 | 13.8 | 14.2 |
-| clock_gen | early phase lead (ns) | 5.06 | 5.08 | 5.52 |
-| clock_gen | cmp delay after p1 (ns) | 5.03 | 5.32 | 5.21 |
-| clock_gen | avdd current (µA) | 5.81 | 4.67 | 7.40 |
-| comparator | decision time (ns) | 2.28 | 3.13 | 2.19 |
-| comparator | avdd current at 1 MHz (µA) | 1.18 | 0.90 | 1.63 |
-| input_mux | settling to 1 mV (ns) | 62.0 | 61.7 | 63.2 |
-| input_mux | break-before-make gap (ns) | 2.33 | 2.20 | 2.71 |
-| input_mux | on resistance at 1.3 V (kΩ) | 2.42 | 2.48 | 2.66 |
 
 The comparator offset has a σ of 4.4 mV over 20 mismatch samples at typical. A first-order modulator moves only its integrator state by it.
 
@@ -141,20 +128,20 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-Wall time of each run in the clean-clone run named under Results, from its deck to its log, with up to eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time. The spec check of spot_sigma took 3842 s and the whole of .ci/run 64 minutes (sense_core's configuration took under a minute of it). The previous column is the run before the core was drawn (4041 s).
+Wall time of each run in the clean-clone run named under Results, from its deck to its log, with up to eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time. The spec check of spot_sigma took 3534 s (59 minutes) in the run of commit b060374, and .ci/run about 61 minutes (sense_core's configuration took under a minute of it). The previous column is the run of commit 9ad6b4f (3842 s).
 
 | Bench | Runs | Longest run (min) | Sum (min) | Sum before (min) |
 |---|---|---|---|---|
-| mean192 | 9 | 28.1 | 241.0 | 221.4 |
-| function | 1 | 35.5 | 35.5 | 31.3 |
-| monitor | 10 | 12.8 | 121.0 | 179.3 |
-| offset | 20 | 2.2 | 40.1 | 33.2 |
-| stress | 3 | 11.2 | 32.9 | 28.8 |
-| dvbe | 69 | 0.1 | 3.5 | 2.3 |
-| startup | 3 | 0.2 | 0.5 | 0.3 |
-| ota | 3 | under 0.1 | 0.1 | under 0.1 |
+| mean192 | 9 | 26.0 | 220.8 | 241.0 |
+| monitor | 10 | 12.4 | 114.8 | 121.0 |
+| offset | 20 | 1.7 | 33.7 | 40.1 |
+| function | 1 | 32.5 | 32.5 | 35.5 |
+| stress | 3 | 10.7 | 30.8 | 32.9 |
+| dvbe | 69 | 0.1 | 3.0 | 3.5 |
+| startup | 3 | 0.1 | 0.4 | 0.5 |
+| ota | 3 | under 0.1 | under 0.1 | 0.1 |
 
-One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, so the spec check takes about 64 minutes on 8 cores, against the 45 minutes aimed for. The shorter monitor reading saved about 58 CPU-minutes, and the 192-bit runs took 20 CPU-minutes more with the drawn core and the parked plates in them. The function run starts only after the first 192-bit runs finish, so it ends the check. Two faster settings were tried and rejected (design notes): ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, stopped the supply ramp at every corner, and trapezoidal integration, a fifth faster, stopped at clock edges in most functional runs once the plates were parked.
+One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, so the spec check takes about 59 minutes on 8 cores, against the 45 minutes aimed for (doc/attempts/ci_time.rst). The shorter monitor reading saved about 58 CPU-minutes, and the 192-bit runs took 20 CPU-minutes more with the drawn core and the parked plates in them. The function run starts only after the first 192-bit runs finish, so it ends the check. ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, and trapezoidal integration, a fifth faster, both stopped runs at switching events and were rejected.
 
 ## Open items
 
@@ -162,4 +149,4 @@ Besides the parts that are not built yet, signoff/pending lists two open items. 
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
-The nMOS process monitor is a 6/2 µm device since the run named under Results; block runs of its voltage (doc/attempts/monitor_separation.rst) put the corners about 10 of its 3σ apart against 5.1 with the 1/2 µm device, and the goal monitor_separation_sigmas of the next clean-clone run gives the figure on the modulator's code.
+The nMOS process monitor is a 6/2 µm device since the run named under Results; block runs of its voltage (doc/attempts/monitor_separation.rst) put the corners about 10 of its 3σ apart against 5.1 with the 1/2 µm device, but the clean-clone run read 3.44 on the modulator's code: the 64-cycle code steps by 0.0037 FS and carries the modulator's own offset, which the block runs leave out.
