@@ -161,7 +161,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V6
      - CI's spec check took 63 minutes on 8 cores against an aim of 30.
      - moderate
-     - Not met; three attempts are recorded in doc/attempts/ci_time.rst. A 64-cycle monitor reading in place of 128 (about 58 CPU-minutes), functional decks that stop 2 µs after their last counted bit (about 7 CPU-minutes), A cycle costs about 700 accepted and 300 rejected time points in four clusters at the clock edges; ngspice's trtol of 7 in place of the 1 it takes under XSPICE, six times faster, stopped the supply ramp at every corner and, switched on after the start-up, stopped at a clock edge, and trapezoidal integration in the functional decks stopped at clock edges once the plates were parked. The clean-clone spec check took 3842 s (64 minutes) before these cuts, against 4041 s before the core was drawn, so the 45-minute aim is not met. At typical, the plain 192-bit mean read no error at any of the three inputs before and after the shorter monitor reading. Its triangular reading read exactly 0 and 0.5 at 0 and +0.5 FS before (schematic core) and after, and −0.4970 at −0.5 FS after. function_typical read 0.000248 FS before and 0.000019 FS after, both within its 1e-3 FS resolution. The monitor codes moved by 2 to 4 counts of the 64-cycle window (0.4186 to 0.4118 FS at slow_cold, 0.3485 to 0.3346 FS at fast_hot), between runs that also differ in the circuit (drawn core, parked plates), so the effect of the shorter window alone was not isolated. At typical without mismatch the nMOS monitor code read 0.3845 FS over 128 cycles before and 0.3860 FS over 64 cycles after (one count is 0.0037 FS), with mon_n at 0.3832 V in both runs. A mean192 run at typical, +0.5 FS, with this commit's circuit (generator, multiplexer and monitor changed) read a plain mean of 0.5 (raw_error_fs 0) and a triangular reading of 0.49702 FS against 0.5 before; that run changes the circuit as well as the stop time, so the stop time alone was not isolated. The clean-clone run named in the README gives every row after these cuts.
+     - Not met; three attempts are recorded in doc/attempts/ci_time.rst. A 64-cycle monitor reading in place of 128 (about 58 CPU-minutes), functional decks that stop 2 µs after their last counted bit (about 7 CPU-minutes). A cycle costs about 700 accepted and 300 rejected time points in four clusters at the clock edges; ngspice's trtol of 7 in place of the 1 it takes under XSPICE, six times faster, stopped the supply ramp at every corner and, switched on after the start-up, stopped at a clock edge, and trapezoidal integration in the functional decks stopped at clock edges once the plates were parked. The clean-clone spec check took 3842 s (64 minutes) before these cuts, against 4041 s before the core was drawn, and 3534 s (59 minutes) after them in the run of b060374, so the 45-minute aim is not met. At typical, the plain 192-bit mean read no error at any of the three inputs before and after the shorter monitor reading. Its triangular reading read exactly 0 and 0.5 at 0 and +0.5 FS before (schematic core) and after, and −0.4970 at −0.5 FS after. function_typical read 0.000248 FS before and 0.000019 FS after, both within its 1e-3 FS resolution. The monitor codes moved by 2 to 4 counts of the 64-cycle window (0.4186 to 0.4118 FS at slow_cold, 0.3485 to 0.3346 FS at fast_hot), between runs that also differ in the circuit (drawn core, parked plates), so the effect of the shorter window alone was not isolated. At typical without mismatch the nMOS monitor code read 0.3845 FS over 128 cycles before and 0.3860 FS over 64 cycles after (one count is 0.0037 FS), with mon_n at 0.3832 V in both runs. A mean192 run at typical, +0.5 FS, with this commit's circuit (generator, multiplexer and monitor changed) read a plain mean of 0.5 (raw_error_fs 0) and a triangular reading of 0.49702 FS against 0.5 before; that run changes the circuit as well as the stop time, so the stop time alone was not isolated. The clean-clone run named in the README gives every row after these cuts.
      - CI wall time and the CPU table in the README
 
 Cases not run yet
