@@ -145,7 +145,7 @@ One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3,
 
 ## Open items
 
-Besides the parts that are not built yet, signoff/pending lists two open items. The spec check takes longer than the 45 minutes aimed for on 8 cores (doc/attempts/ci_time.rst records three attempts). The Cs input plates reach 1.43 to 1.50 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
+Besides the parts that are not built yet, signoff/pending lists two open items. The spec check takes longer than the 45 minutes aimed for on 8 cores (doc/attempts/ci_time.rst records three attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
