@@ -22,7 +22,7 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit b060374 (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and SIGNOFF OPEN for signoff/spot_sigma.toml, with every failing item on signoff/pending. Rows marked not measured belong to parts that are not built yet. signoff words every row of a models configuration as met on the schematic, but in this run every bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The ΔVBE row reads 0.27093 %, the figure of the extracted block. The goal monitor_separation_sigmas was 3.44 with the 6/2 µm nMOS monitor, against 5.35 with the 1/2 µm device in the run of commit 9ad6b4f and 8 in the specification's stretch row (doc/attempts/monitor_separation.rst).
+The table is spec/table.md of one run of .ci/run on a clean clone of commit b060374 (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents and comments only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and SIGNOFF OPEN for signoff/spot_sigma.toml, with every failing item on signoff/pending. Rows marked not measured belong to parts that are not built yet. signoff words every row of a models configuration as met on the schematic, but in this run every bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The ΔVBE row reads 0.27093 %, the figure of the extracted block. The goal monitor_separation_sigmas was 3.44 with the 6/2 µm nMOS monitor, against 5.35 with the 1/2 µm device in the run of commit 9ad6b4f and 8 in the specification's stretch row (doc/attempts/monitor_separation.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
