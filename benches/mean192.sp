@@ -13,11 +13,13 @@ rtin_n tin_n_source tin_n 1k
 * gear, because trapezoidal integration stops at clock edges in the generator's npn13G2
 .option method=gear reltol=1e-3 klu gmin=1e-10
 .control
-save v(en) v(bit)
+save v(en) v(bit) v(xdut.out_p) v(xdut.out_n)
 * core npn13G2 without self-heating, as the generator's selft=0, because the kit's
 * thermal network stalls ngspice at zero current and an extracted core takes no selft
 altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
 altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
 tran 5n 237u 0 20n
+let udiff = v(xdut.out_p) - v(xdut.out_n)
+wrdata integrator.txt udiff
 .endc
 .end

@@ -115,6 +115,7 @@ let ti = -i(vdif_p)/(1+i(vdif_p))
 let tdif = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
 let tmag = mag(tdif)
 let tph = 180 + 180*ph(tdif)/pi
+wrdata loop_gain_$input_cm tmag tph
 * gain at 10 Hz, feedback divider at 100 kHz, both clear of the dc inductors
 let gain_db = db({$voltage_plot}.gain[0])
 let beta = mag({$voltage_plot}.divider[80])

@@ -69,17 +69,6 @@ def function(folder):
     print(f"reading_error_fs = {abs(conversion.chopped - expected):.6f}")
 
 
-def mean192(folder, vin_fs):
-    conversion = read_conversion(folder, mode=0)
-    if 2 * conversion.half != 192:
-        raise SystemExit(f"the logic counted {2 * conversion.half} bits, expected 192")
-    print(f"mean_fs = {conversion.plain_mean:.6f}")
-    print(f"raw_error_fs = {abs(conversion.plain_mean - vin_fs):.6f}")
-    print(f"count_step_fs = {2 / (2 * conversion.half):.6f}")
-    print(f"triangular_fs = {conversion.triangular:.6f}")
-    print(f"triangular_error_fs = {abs(conversion.triangular - vin_fs):.6f}")
-
-
 def monitor(folder):
     conversion = read_conversion(folder, mode=2)
     print(f"code = {conversion.triangular:.6f}")
@@ -87,16 +76,12 @@ def monitor(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["function", "mean192", "monitor"])
+    parser.add_argument("bench", choices=["function", "monitor"])
     arguments = parser.parse_args(argv)
     folder = run_folder()
     try:
         if arguments.bench == "function":
             function(folder)
-        elif arguments.bench == "mean192":
-            if "SIGNOFF_VIN_FS" not in os.environ:
-                raise SystemExit("SIGNOFF_VIN_FS is not set")
-            mean192(folder, float(os.environ["SIGNOFF_VIN_FS"]))
         else:
             monitor(folder)
     except logic_log.LogError as error:

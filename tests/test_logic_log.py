@@ -8,13 +8,15 @@ from spotsigma import decimate, logic_log
 CASES = Path(__file__).parent / "cases"
 
 
-def log_text(mode, first_bits, second_bits, first_sum=None, second_sum=None, start_ps=1_500_000):
+def log_text(mode, first_bits, second_bits, first_sum=None, second_sum=None, start_ps=1_500_000,
+             gap_cycles=0):
     lines = ["Circuit: * run at tt"]
     time_ps = start_ps
     for state, bits in ((logic_log.FIRST, first_bits), (logic_log.SECOND, second_bits)):
         for bit in bits:
             lines.append(f"logic_bit t={time_ps} state={state} bit={bit}")
             time_ps += 1_000_000
+        time_ps += gap_cycles * 1_000_000
     if first_sum is None:
         first_sum = decimate.triangular_sum(first_bits)
     if second_sum is None:

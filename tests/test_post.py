@@ -54,32 +54,6 @@ def test_function_fails_on_garbled_trace(tmp_path):
         post.function(tmp_path)
 
 
-def test_mean192_error_both_signs(tmp_path, capsys):
-    first = [1, 0] * 48
-    second = [1, 1, 1, 0] * 24
-    (tmp_path / "run.log").write_text(log_text(0, first, second))
-    post.mean192(tmp_path, 0.5)
-    assert figures(capsys)["raw_error_fs"] == pytest.approx(0.25)
-    post.mean192(tmp_path, -0.5)
-    assert figures(capsys)["raw_error_fs"] == pytest.approx(0.75)
-
-
-def test_mean192_triangular_error_beside_the_plain_one(tmp_path, capsys):
-    # plain mean 0.5; triangular (2352 + 1152) / 4704 from the window weights 1..48, 48..1
-    first = [1] * 96
-    second = [0] * 24 + [1] * 48 + [0] * 24
-    (tmp_path / "run.log").write_text(log_text(0, first, second))
-    post.mean192(tmp_path, 0.5)
-    found = figures(capsys)
-    assert found["raw_error_fs"] == pytest.approx(0.0)
-    assert found["count_step_fs"] == pytest.approx(2 / 192, abs=1e-6)
-    assert found["triangular_error_fs"] == pytest.approx(3504 / 4704 - 0.5, abs=1e-6)
-    post.mean192(tmp_path, -0.5)
-    found = figures(capsys)
-    assert found["raw_error_fs"] == pytest.approx(1.0)
-    assert found["triangular_error_fs"] == pytest.approx(3504 / 4704 + 0.5, abs=1e-6)
-
-
 def test_sampled_mean_takes_the_instant_two_cycles_before_the_count():
     # a step at 9.7 us: the right instants 8.47, 9.47, 10.47, 11.47 us give 0.5,
     # half a cycle late gives 0.75 and a cycle early 0.25
@@ -93,15 +67,6 @@ def test_sampled_mean_refuses_a_trace_that_ends_early():
     time_ns = np.arange(0.0, 10000.0, 5.0)
     with pytest.raises(SystemExit):
         post.sampled_mean(time_ns, np.zeros_like(time_ns), [10000.0, 11000.0, 12000.0])
-
-
-def test_mean192_refuses_other_mode_or_length(tmp_path):
-    (tmp_path / "run.log").write_text(log_text(1, [1, 0] * 48, [1, 0] * 48))
-    with pytest.raises(SystemExit):
-        post.mean192(tmp_path, 0.0)
-    (tmp_path / "run.log").write_text(log_text(0, [1, 0] * 4, [1, 0] * 4))
-    with pytest.raises(SystemExit):
-        post.mean192(tmp_path, 0.0)
 
 
 def test_missing_log_fails(tmp_path):

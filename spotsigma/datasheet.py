@@ -1,0 +1,233 @@
+"""Writes doc/datasheet.rst and its curves from the spec/ folder of one signoff run."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "spot_sigma.limits.toml"
+CORNERS = ("typical", "slow_cold", "fast_hot")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# what each bench simulates; signoff words every row of a models configuration as schematic
+SOURCE = {
+    "mean192": "transistors, extracted core, and the model",
+    "function": "transistors, extracted core",
+    "monitor": "transistors, extracted core",
+    "stress": "transistors, extracted core",
+    "startup": "schematic",
+    "offset": "schematic",
+    "ota": "schematic",
+    "dvbe": "extracted core",
+    "tempsense": "model fed with the extracted core",
+    "trim": "model",
+    "trim_reference": "model",
+    "logic": "RTL in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow": "routed logic",
+    "sense_core": "extracted layout",
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def read_values(spec):
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    rows = defaultdict(list)
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} lacks its header")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError as error:
+                raise DatasheetError(f"unparsed value in {path}: {record}") from error
+            rows[record["row"]].append((record["where"], value))
+    if not rows:
+        raise DatasheetError(f"{path} holds no values")
+    return rows
+
+
+def summary(values):
+    """Least, typical-corner and greatest figure of one row."""
+    numbers = [value for _, value in values]
+    typical = [value for where, value in values if where.split(" ")[0].rstrip(",") == "typical"]
+    return min(numbers), (typical[0] if len(typical) == 1 else None), max(numbers)
+
+
+def limit_text(spec_row):
+    parts = []
+    if "min" in spec_row:
+        parts.append(f"≥ {spec_row['min']:g}")
+    if "max" in spec_row:
+        parts.append(f"≤ {spec_row['max']:g}")
+    return ", ".join(parts) or "reported"
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def figures_of(log):
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def plot_dvbe(rows, path):
+    plt.figure(figsize=(5, 3.2))
+    for corner in CORNERS:
+        points = sorted((float(where.split("temp=")[1]), value) for where, value in rows.get("dvbe_error", [])
+                        if where.startswith(corner + " temp="))
+        if not points:
+            raise DatasheetError(f"no dvbe_error figures at {corner}")
+        plt.plot(*zip(*points), marker="o", label=corner)
+    plt.axhline(1.0, color="grey", lw=0.8)
+    plt.axhline(-1.0, color="grey", lw=0.8)
+    plt.xlabel("temperature (C)")
+    plt.ylabel("dVBE error (%)")
+    plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(path, dpi=90)
+    plt.close()
+
+
+def plot_temperature(spec, path):
+    plt.figure(figsize=(5, 3.2))
+    for corner in CORNERS:
+        log = spec / "tempsense" / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"missing {log}")
+        points = []
+        for name, value in figures_of(log).items():
+            match = re.fullmatch(r"error_c_(m?)([\d.]+)", name)
+            if match:
+                points.append(((-1 if match.group(1) else 1) * float(match.group(2)), value))
+        if not points:
+            raise DatasheetError(f"no temperature errors in {log}")
+        plt.plot(*zip(*sorted(points)), marker="o", label=corner)
+    plt.axhline(2.5, color="grey", lw=0.8)
+    plt.axhline(-2.5, color="grey", lw=0.8)
+    plt.xlabel("temperature (C)")
+    plt.ylabel("temperature error (C)")
+    plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(path, dpi=90)
+    plt.close()
+
+
+def plot_loop(spec, path):
+    data = spec / "ota" / "typical" / "loop_gain_1.3"
+    if not data.is_file():
+        raise DatasheetError(f"missing {data}")
+    table = np.loadtxt(data, ndmin=2)
+    if table.shape[1] != 4:
+        raise DatasheetError(f"garbled {data}")
+    keep = table[:, 0] >= 100
+    frequency, magnitude, phase = table[keep, 0], table[keep, 1], table[keep, 3]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+    top.semilogx(frequency, 20 * np.log10(magnitude))
+    top.axhline(0, color="grey", lw=0.8)
+    top.set_ylabel("loop gain (dB)")
+    bottom.semilogx(frequency, phase)
+    bottom.set_ylabel("phase margin (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_ramps(path):
+    from spotsigma import trim
+
+    density, marks = trim.reference_density()
+    plt.figure(figsize=(5, 3.2))
+    plt.plot(*density, lw=0.8)
+    for name, volts in marks.items():
+        plt.axvline(volts, color="grey", lw=0.8, ls="--")
+        plt.text(volts, 0.9, name, fontsize=8)
+    plt.xlabel("ramp input (V)")
+    plt.ylabel("bit density")
+    plt.tight_layout()
+    plt.savefig(path, dpi=90)
+    plt.close()
+
+
+def table_rows(rows, limits):
+    lines = []
+    for spec_row in limits["spec"]:
+        name = spec_row["name"]
+        bench = spec_row["figure"].split(".")[0]
+        values = rows.get(name)
+        if values:
+            least, typical, greatest = summary(values)
+        else:
+            least = typical = greatest = None
+        lines.append([spec_row.get("about", name), limit_text(spec_row), number(least),
+                      number(typical), number(greatest), spec_row.get("unit", ""),
+                      SOURCE.get(bench, "") if values else "not measured"])
+    return lines
+
+
+def rst_table(header, lines):
+    cells = [header] + lines
+    widths = [max(len(str(row[column])) for row in cells) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    out = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    out += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in lines]
+    out.append(rule)
+    return "\n".join(out)
+
+
+def write(spec, run_name, doc):
+    rows = read_values(spec)
+    limits = tomllib.loads(LIMITS.read_text())
+    plot_dvbe(rows, doc / "dvbe_error.png")
+    plot_temperature(spec, doc / "temperature_error.png")
+    plot_loop(spec, doc / "ota_loop.png")
+    plot_ramps(doc / "trim_ramps.png")
+    corners = [[corner["name"], corner["process"], f"{corner['vdd']:g}",
+                f"{corner['params']['vdd_logic']:g}", f"{corner['temp']:g}"]
+               for corner in limits["corner"]]
+    template = (ROOT / "doc" / "datasheet.rst.in").read_text()
+    text = template.format(
+        run=run_name,
+        corners=rst_table(["Corner", "Process", "avdd (V)", "dvdd (V)", "Temperature (C)"], corners),
+        characteristics=rst_table(["Row", "Limit", "Min", "Typical", "Max", "Unit", "From"],
+                                  table_rows(rows, limits)),
+    )
+    (doc / "datasheet.rst").write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="spec/ folder of the run")
+    parser.add_argument("--run", required=True, help="name of the run, as the datasheet cites it")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.spec, arguments.run, arguments.doc)
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

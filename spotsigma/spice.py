@@ -1,0 +1,73 @@
+"""ngspice runs of command benches, on the header and netlist that signoff writes."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+FAILURE = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|trouble with|"
+                     r"no such vector|simulation interrupted|doanalyses")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The header and netlist of this corner, from the environment that signoff sets."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise SpiceError(f"{name} is not set")
+        paths.append(Path(value))
+    for path in paths[:2]:
+        if not path.is_file():
+            raise SpiceError(f"missing {path}")
+    return paths
+
+
+def compose(title, header, netlist, body, temperature_c=None):
+    """A deck as signoff writes one: title, corner header, cells, then the bench."""
+    lines = [title, f".include {header}"]
+    if temperature_c is not None:
+        lines.append(f".temp {temperature_c:g}")
+    lines.append(f".include {netlist}")
+    lines.append(body.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def bench_body(path):
+    """A plain deck of benches/ without its title line."""
+    text = Path(path).read_text()
+    return text.split("\n", 1)[1]
+
+
+def figures(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run(deck_text, folder, name):
+    """Runs one deck in folder and returns the figures that its log prints."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode:
+        raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if bad:
+        raise SpiceError(f"{name}: {bad[0].strip()} (see {log})")
+    return figures(text)
