@@ -5,7 +5,7 @@ RTL := rtl/spot_sigma_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout plot test signoff blocks select_change powerup pending clean
+.PHONY: all deps rtl layout plot test signoff blocks select_change powerup datasheet pending clean
 
 all: rtl
 
@@ -60,6 +60,12 @@ powerup: rtl layout
 	@status=0; for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim benches/powerup.toml powerup --corner $$corner --samples 0 -j 2 || status=1; \
 	done; exit $$status
+
+# datasheet and its curves from the spec/ folder of a signoff run, named by RUN
+SPEC ?= spec
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'" >&2; exit 1; }
+	$(PYTHON) -m spotsigma.datasheet $(SPEC) --run "$(RUN)"
 
 pending:
 	@cat signoff/pending

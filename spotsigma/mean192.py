@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from spotsigma import decimate, logic_log, model_run, spice
+from spotsigma import corner, decimate, logic_log, model_run, spice
 from spotsigma.post import read_trace
 
 DECK = spice.ROOT / "benches" / "mean192.sp"
@@ -65,16 +65,13 @@ def figures(vin_fs, conversion, model_bits, trim_gain, trim_offset):
 
 
 def main():
-    from model.extract import extract
-    from spotsigma.trim import run_ramps, trim
-
     if "SIGNOFF_VIN_FS" not in os.environ:
         raise Mean192Error("SIGNOFF_VIN_FS is not set")
     vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
     header, netlist, folder = spice.signoff_files()
 
-    params = extract(folder / "model", header, netlist)
-    result = trim(run_ramps(params, folder / "ramps"))
+    params = corner.model_params(folder / "model", header, netlist)
+    result = corner.ramp_trim(params, folder / "ramps")
 
     deck = spice.compose("* spot-sigma mean of 192 bits", header, netlist,
                          spice.bench_body(DECK))
@@ -104,5 +101,5 @@ if __name__ == "__main__":
     try:
         main()
     except (Mean192Error, spice.SpiceError, model_run.ModelRunError, logic_log.LogError,
-            ValueError) as error:
+            ValueError, RuntimeError) as error:
         sys.exit(f"mean192: {error}")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spotsigma import decimate, law, model_run, spice
+from spotsigma import corner, decimate, law, model_run, spice
 
 TEMPERATURES_C = (-40.0, 0.0, 27.0, 70.0, 125.0)
 SETTLE = 32
@@ -67,9 +67,6 @@ def worst(errors):
 
 
 def main():
-    from model.extract import extract
-    from spotsigma.trim import run_ramps, trim
-
     header, netlist, folder = spice.signoff_files()
     readings = {}
     nominal_params = None
@@ -77,15 +74,15 @@ def main():
         swap_low, swap_high = core_dvbe(header, netlist, folder, temp_c)
         if swap_low <= 0 or swap_high >= 0:
             raise TempsenseError(f"dVBE does not change sign with swap at {temp_c:g} C")
-        params = extract(folder / f"model_{label(temp_c)}", header, netlist,
-                         temperature_c=temp_c)
+        params = corner.model_params(folder / f"model_{label(temp_c)}", header, netlist,
+                                     temperature_c=temp_c)
         if temp_c == law.NOMINAL_C:
             nominal_params = params
         readings[temp_c] = chopped_conversion(params, folder, swap_low, swap_high, temp_c)
         print(f"dvbe_mv_{label(temp_c)} = {1e3 * (swap_low - swap_high) / 2:.4f}")
         print(f"reading_fs_{label(temp_c)} = {readings[temp_c]:.6f}")
 
-    result = trim(run_ramps(nominal_params, folder / "ramps"))
+    result = corner.ramp_trim(nominal_params, folder / "ramps")
     errors = temperature_errors(readings, result.m)
     for temp_c, error in errors.items():
         print(f"error_c_{label(temp_c)} = {error:.4f}")
@@ -96,5 +93,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TempsenseError, spice.SpiceError, model_run.ModelRunError, ValueError) as error:
+    except (TempsenseError, spice.SpiceError, model_run.ModelRunError, ValueError, RuntimeError) as error:
         sys.exit(f"tempsense: {error}")

@@ -49,3 +49,11 @@ def test_worst_of_nothing_fails():
 def test_labels():
     assert tempsense.label(-40.0) == "m40"
     assert tempsense.label(125.0) == "125"
+
+
+def test_residual_is_a_magnitude_in_millivolts():
+    from spotsigma import residual
+
+    assert residual.residual_mv(0.0123, 0.0120) == pytest.approx(0.3)
+    assert residual.residual_mv(0.0120, 0.0123) == pytest.approx(0.3)
+    assert residual.residual_mv(-0.0020, 0.0010) == pytest.approx(3.0)
