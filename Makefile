@@ -66,3 +66,31 @@ pending:
 
 clean:
 	rm -rf $(BUILD) spec
+
+# logic benches in Icarus: the engine around the model, and the reset test of the logic top
+LOGIC_RTL := rtl/spot_sigma_seq.sv rtl/spot_sigma_char.sv rtl/spot_sigma_ctrl.sv
+LOGIC_BUILD := $(BUILD)/logic
+
+.PHONY: logic_bench logic_reset ramp_reference
+
+$(LOGIC_BUILD)/logic_tb.vvp: benches/logic_tb.sv model/spot_sigma_model.sv $(LOGIC_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(LOGIC_BUILD)/logic_reset_tb.vvp: benches/logic_reset_tb.sv $(LOGIC_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(LOGIC_BUILD)/ramp_tb.vvp: model/ramp_tb.sv model/spot_sigma_model.sv rtl/spot_sigma_char.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic_bench: $(LOGIC_BUILD)/logic_tb.vvp
+	vvp -n $<
+
+logic_reset: $(LOGIC_BUILD)/logic_reset_tb.vvp
+	vvp -n $<
+
+# the trim ramps on the reference model, which is the bench's default
+ramp_reference: $(LOGIC_BUILD)/ramp_tb.vvp
+	vvp -n $<
