@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// DC conversion on the model: x_first for first_cycles, then x_second, one bit a line
+// conversion on the model: x_first for first_cycles, rising by x_step a cycle, then
+// x_second; one bit a line
 module conversion_tb;
 
     parameter real P = 0.9;
@@ -11,6 +12,7 @@ module conversion_tb;
     parameter real U0 = 0.0;
     parameter real X_FIRST = 0.0;
     parameter real X_SECOND = 0.0;
+    parameter real X_STEP = 0.0;
     parameter int FIRST_CYCLES = 192;
     parameter int SECOND_CYCLES = 0;
 
@@ -33,6 +35,7 @@ module conversion_tb;
         $display("u0 = %.9e", u);
         for (cycle = 0; cycle < FIRST_CYCLES + SECOND_CYCLES; cycle = cycle + 1) begin
             if (cycle == FIRST_CYCLES) x = X_SECOND;
+            else if (cycle > 0 && cycle < FIRST_CYCLES) x = x + X_STEP;
             @(posedge clk);
             #1 $display("bit %0d %0d", cycle, bit_out);
         end

@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tempfile
 import tomllib
 from collections import defaultdict
 from pathlib import Path
@@ -155,17 +156,26 @@ def plot_loop(spec, path):
     plt.close(figure)
 
 
-def plot_ramps(path):
-    from spotsigma import trim
+def plot_ramps(path, folder):
+    from spotsigma import decimate, model_run, trim
 
-    density, marks = trim.reference_density()
+    reference = trim.ModelParams(0.9, 0.99, 0.01, 1.01, -0.97)
+    capture = trim.run_ramps(reference, folder / "ramps")
+    ramp = capture.ramps["rising"]
+    result = capture.results["rising"]
+    bits = model_run.convert(reference, folder, x_first=ramp.start_v, first_cycles=ramp.length,
+                             x_step=ramp.step_v, name="rising")
+    window = 512
+    density = np.convolve(decimate.signed_bits(bits), np.ones(window) / window, mode="valid")
+    volts = ramp.start_v + ramp.step_v * (np.arange(density.size) + window / 2)
+    v1, v2 = ramp.volts(result.v1), ramp.volts(result.v2)
     plt.figure(figsize=(5, 3.2))
-    plt.plot(*density, lw=0.8)
-    for name, volts in marks.items():
-        plt.axvline(volts, color="grey", lw=0.8, ls="--")
-        plt.text(volts, 0.9, name, fontsize=8)
+    plt.plot(volts, density, lw=0.8)
+    for name, level in (("v1", v1), ("v0", (v1 + v2) / 2), ("v2", v2)):
+        plt.axvline(level, color="grey", lw=0.8, ls="--")
+        plt.text(level, 0.8, name, fontsize=8)
     plt.xlabel("ramp input (V)")
-    plt.ylabel("bit density")
+    plt.ylabel("mean of 512 bits (FS)")
     plt.tight_layout()
     plt.savefig(path, dpi=90)
     plt.close()
@@ -203,7 +213,8 @@ def write(spec, run_name, doc):
     plot_dvbe(rows, doc / "dvbe_error.png")
     plot_temperature(spec, doc / "temperature_error.png")
     plot_loop(spec, doc / "ota_loop.png")
-    plot_ramps(doc / "trim_ramps.png")
+    with tempfile.TemporaryDirectory() as folder:
+        plot_ramps(doc / "trim_ramps.png", Path(folder))
     corners = [[corner["name"], corner["process"], f"{corner['vdd']:g}",
                 f"{corner['params']['vdd_logic']:g}", f"{corner['temp']:g}"]
                for corner in limits["corner"]]

@@ -51,13 +51,14 @@ def parse_bits(text, cycles):
 
 
 def convert(params, folder, x_first, first_cycles, x_second=0.0, second_cycles=0, u0=0.0,
-            name="conversion"):
-    """Runs the model from state u0 on x_first, then x_second; returns the bits."""
+            x_step=0.0, name="conversion"):
+    """Runs the model from state u0 on x_first (rising by x_step a cycle), then x_second."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{name}.vvp"
     flags = parameter_flags(params, U0=float(u0), X_FIRST=float(x_first),
-                            X_SECOND=float(x_second), FIRST_CYCLES=int(first_cycles),
+                            X_SECOND=float(x_second), X_STEP=float(x_step),
+                            FIRST_CYCLES=int(first_cycles),
                             SECOND_CYCLES=int(second_cycles))
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *flags,
                             *map(str, SOURCES)], capture_output=True, text=True)

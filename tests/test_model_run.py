@@ -55,3 +55,10 @@ def test_parse_refuses_short_and_garbled_output():
         model_run.parse_bits("u0 = 0\nbit 1 1\nbit 0 0\nend\n", 2)
     with pytest.raises(model_run.ModelRunError):
         model_run.parse_bits("u0 = 0\nbit 0 1\nbit 1 0\n", 2)
+
+
+def test_ramp_crosses_zero_halfway(tmp_path):
+    bits = model_run.convert(IDEAL, tmp_path, x_first=-0.5, first_cycles=4001, x_step=1 / 4000)
+    assert decimate.plain_mean(bits[:500]) == pytest.approx(-0.44, abs=0.02)
+    assert decimate.plain_mean(bits[1750:2250]) == pytest.approx(0.0, abs=0.02)
+    assert decimate.plain_mean(bits[3500:]) == pytest.approx(0.44, abs=0.02)
