@@ -196,3 +196,20 @@ Whole-circuit simulation
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.
+
+Model, trim and temperature
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A conversion law built from NF(T) and the rsil and rppd temperature coefficients alone read the typical transistor ΔVBE 0.22 K low at −40 °C and 0.62 K high at 125 °C after the 27 °C scale (dvbe bench, extracted core).
+     - The curvature network was tuned against the whole excess of the kit's npn13G2 over (kT/q)·ln 8, which also holds the reverse Early effect of the diode-connected pair (about 0.5 % of ΔVBE, growing with T) and 7·I·RE (about 0.4 %).
+     - The law in spotsigma/law.py carries both terms from the kit's VER, PE, ME, RE and XRE. It reads the same ΔVBE within 0.03 K, and its value at 27 °C, 53.78 mV, is the transistor figure.
+   * - The model started every conversion from 0 V whatever initial state it was given.
+     - Its reset is asynchronous, and a bench that holds rst_n low from time zero gives it no falling edge, so the state was never loaded.
+     - The conversion bench pulses rst_n low after time zero, and a test checks that the initial state sets the first bit.

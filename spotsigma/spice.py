@@ -61,8 +61,10 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
+    # included benches name their files from $ROOT, which ngspice reads from the environment
+    environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
+                            text=True, env=environment)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode:
