@@ -66,3 +66,11 @@ pending:
 
 clean:
 	rm -rf $(BUILD) spec
+
+# OpenROAD flow of the logic, slow and fast corners (about 4 minutes on 2 cores)
+.PHONY: flow
+FLOW_WORK := $(BUILD)/flow/orfs
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) -m spotsigma.flow_report $(FLOW_WORK)
