@@ -67,7 +67,7 @@ pending:
 clean:
 	rm -rf $(BUILD) spec
 
-# OpenROAD flow of the logic, slow and fast corners (about 4 minutes on 2 cores)
+# OpenROAD flow of the logic at the slow and fast corners
 .PHONY: flow
 FLOW_WORK := $(BUILD)/flow/orfs
 

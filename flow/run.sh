@@ -7,7 +7,7 @@ log=$work/flow.log
 flow=(make --no-print-directory -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile"
       DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
 
-# yosys-abc hangs under a long TMPDIR when TERM is unset, as under signoff
+# yosys-abc hangs under a long TMPDIR when TERM is unset or dumb
 export TMPDIR=/tmp
 
 stages() {
