@@ -100,3 +100,11 @@ logic_reset: $(LOGIC_BUILD)/logic_reset_tb.vvp
 # the trim ramps on the reference model, which is the bench's default
 ramp_reference: $(LOGIC_BUILD)/ramp_tb.vvp
 	vvp -n $<
+
+# OpenROAD flow of the logic at the slow and fast corners
+.PHONY: flow
+FLOW_WORK := $(BUILD)/flow/orfs
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) -m spotsigma.flow_report $(FLOW_WORK)
