@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
-FAILURE = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|trouble with|"
-                     r"no such vector|simulation interrupted|doanalyses")
+# ngspice goes on after warnings such as a singular matrix in gmin stepping, so only
+# these lines void a run
+FAILURE = re.compile(r"(?i)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|doanalyses:")
 
 
 class SpiceError(RuntimeError):

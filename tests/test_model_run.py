@@ -62,3 +62,13 @@ def test_ramp_crosses_zero_halfway(tmp_path):
     assert decimate.plain_mean(bits[:500]) == pytest.approx(-0.44, abs=0.02)
     assert decimate.plain_mean(bits[1750:2250]) == pytest.approx(0.0, abs=0.02)
     assert decimate.plain_mean(bits[3500:]) == pytest.approx(0.44, abs=0.02)
+
+
+def test_spice_failure_lines():
+    from spotsigma import spice
+
+    assert not spice.FAILURE.search("Warning: singular matrix:  check node n.x1#GP")
+    assert not spice.FAILURE.search("error_pct = -0.0007")
+    assert spice.FAILURE.search("Error: no such vector udiff")
+    assert spice.FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05")
+    assert spice.FAILURE.search("ERROR: fatal error in ngspice, exit(1)")
