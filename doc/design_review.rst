@@ -19,27 +19,27 @@ Plan review
      - A plain 1:8 ΔVBE of the kit's npn13G2 (NF 1.018, TNF 1.5e-4/K, VER 5.3 V) lies 1.6 %, 2.8 % and 4.5 % above (kT/q)·ln 8 at −40, 27 and 125 °C, so dvbe_error fails before mismatch. The PMOS 1:8 ratio term is largest at −40 °C.
      - serious
      - Curvature network in the 1-unit leg (see C1 below), PMOS units of at least 150 µm², temperature through a fixed law with the kit's NF(T).
-     - dvbe_error and dvbe_error_mismatch at −40, 27 and 125 °C. The conversion law is not built yet (pending).
+     - dvbe_error and dvbe_error_mismatch at −40, 27 and 125 °C. The conversion law with the kit's NF(T) (spotsigma/law.py) is judged by temperature_error at every corner and by tests/test_law.py (a value at 27 °C worked by hand, round trips, a reading 20 % high).
    * - R2
      - y = (x − v0)/m with v0 the input-referred offset doubles the offset.
      - serious
      - y = (x − vo)/m with vo = −m·v0, so y = x/m + v0.
-     - Not built yet: the trim is pending.
+     - spotsigma/trim.py writes y = x/m + v0 (Trim.correct). tests/test_trim.py checks captures with an offset of each sign and the correction itself, and mean192 applies it (mean192_error, tests/test_mean192.py).
    * - R3
      - Rising and falling v0 differ by the lag of the leaky integrator, so a one-step agreement test refuses good captures.
      - serious
      - Agreement tolerance from the lag estimated from the capture.
-     - Not built yet: the trim is pending.
+     - The trim accepts rising and falling v0 apart by up to twice the lag p/(1 − p) estimated from the capture, plus two steps. trim_reference (the reference capture is accepted, its two passes 16 steps apart) and tests/test_trim.py (a p = 0.99994 capture accepted, truncated and garbled captures refused, trim_reference_bad_captures).
    * - R4
      - For p above 0.9998 the 011 range is a few ramp steps wide, so equation 12 cannot see a failed OTA.
      - serious
      - p reported with its ramp floor, model p from the OTA gain and the block decay.
-     - Not built yet: the trim and the model are pending.
+     - The trim reports p with the floor 1 − 4·sqrt(r/fs) of the ramp (0.985 on the 2^17-cycle ramp) and flags it only below. tests/test_trim.py reads captures at p = 0.999, 0.9999 and 0.99994 at 0.990 to 0.991 and leaves them unflagged. The model's p comes from the OTA gain with Cs, Ci and the summing-node capacitance, checked against the decay in a block run (model bench, model/extract.py).
    * - R5
      - A plain count of 16384 cycles carries 0.68 K of quantization into the reading.
      - serious
      - Triangular-window decimation of each chopped half in the sequencer.
-     - function_typical (chopped triangular reading of 256 bits), tests/test_decimate.py
+     - function_typical (chopped triangular reading of 256 bits), tests/test_decimate.py, and temperature_error, whose 16384-cycle conversions are decimated with the same window (spotsigma/tempsense.py).
    * - R6
      - Cs mismatch times the gap between input and reference common mode is an offset that the ramp trim cannot remove.
      - serious
@@ -54,7 +54,7 @@ Plan review
      - Offset drift with temperature and supply after one 27 °C trim.
      - serious
      - Cancelled to first order by the chopping of R6.
-     - function_typical for the chopped reading. The temperature row with model parameters at three temperatures is pending.
+     - function_typical for the chopped reading, and temperature_error, which takes the model's parameters from block runs at −40, 0, 27, 70 and 125 °C at each corner and one trim at 27 °C.
    * - R9
      - A whole-circuit cycle costs seconds, so long transistor runs do not fit in CI.
      - moderate
@@ -112,7 +112,7 @@ Cases from the second review of the plan
      - Counting from v1 on a ramp stops where the count returns to zero, which can happen within two cycles of v1 when the first bits are +1, −1, so two starting phases in ten give v2 ≈ v1.
      - serious
      - The characterization engine must ignore returns to zero until the count has reached 64 in the direction expected for the ramp, and its bench must start from ten successive phases.
-     - Not built yet: the engine and its logic bench are pending.
+     - rtl/spot_sigma_char.sv arms the return to zero only after the count reaches 64 in the ramp's direction. logic_bench runs it around the model from ten successive starting phases, and the planted fault fault_logic (no arming) fails it.
    * - S2
      - A single rsil corrects 1.84, 2.3 and 2.95 % where 1.2, 2.2 and 3.7 % are needed, so no sizing of it meets the ΔVBE row.
      - serious
@@ -136,7 +136,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V1
      - A plain mean of 192 bits moves in steps of 2/192 = 0.0104 FS, and at 0 and ±0.5 FS the idle patterns (period 2 and 4) divide 192, so an offset up to about ±5 mV or a gain error up to about 1 % can still print raw_error_fs = 0.
      - serious
-     - mean192 prints count_step_fs and the triangular-window reading of the same 192 bits (triangular_error_fs) beside the plain figure. The README states what the plain row resolves. The model comparison from the transistor run's integrator state belongs to the model, which is not built yet.
+     - mean192 prints count_step_fs and the triangular-window reading of the same 192 bits (triangular_error_fs) beside the plain figure. The README states what the plain row resolves. The model starts from the transistor run's integrator state, read in phase 1 before the first counted decision, and converts the same 192 cycles (model_agreement).
      - mean192 at typical, vin_fs = 0, once as is and once with 5 mV added to tin_p (schematic, gear, reltol 1e-3): the plain mean moved from 0 to 0.0104 FS (one count) and the triangular reading from 0 to 0.0085 FS. At vin_fs = +0.5 both read exactly 0.5. tests/test_post.py checks the two figures with a known pattern.
    * - V2
      - The OTA input common mode follows charge balance on the summing node (vcmi + 0.75 V − the selected input's common mode), and the ota bench ran at one common mode only.
