@@ -196,3 +196,92 @@ Whole-circuit simulation
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.
+
+Model parameters
+----------------
+
+The real-number model (model/spot_sigma_model.sv) steps u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))) on every rising clk edge, with Q = a for u ≥ t and b below t. x is tin_p − tin_n and u is out_p − out_n of the integrator, both in volts. u(i) is the output that phase 2 of the cycle started by edge i leaves, held through phase 1 of the next cycle. The comparator decides on it just after edge i + 1, so the macro's bit after edge i + 1 is the model's bit_out after that edge. A whole-circuit comparison starts the model from v(out_p) − v(out_n) read in phase 1.
+
+model/extract.py obtains the five parameters at one corner from four block runs through the signoff header and netlist (the model bench, `python3 -m model.extract`). Other benches call ``extract()`` with a temperature, which is written as a ``.temp`` line after the header and read back from every deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Run
+     - Circuit
+     - Result
+   * - bias (op, ac)
+     - ptat_gen with diode loads, Cs and Ci as drawn in the integrator
+     - the generator's two output currents, Cs and Ci
+   * - cycles (17 clock cycles)
+     - integrator and ota fed with those currents, clock_gen and level_up on clk and en, a level_up driving q and qb, the comparator on the outputs
+     - u before and after every step
+   * - threshold (41 cycles)
+     - comparator on a ±3 mV staircase of 0.3 mV steps at the integrator's output common mode
+     - t and the hysteresis
+   * - gain (op, ac)
+     - ota with Ci and Cs in the phase-2 connection, held at the common modes of the cycles run
+     - DC gain A and the OTA input capacitance Cp
+
+The finite-gain leak follows from the charge on the summing node, which sits at −u/A at the end of each phase: 1 − p = Cs / (A·Ci + Ci + Cs + Cp). With y = u(i) − p·u(i−1) = g·(x − Q), g is the change of y between steps with x = +1 V and x = −1 V under the same feedback sign, averaged over both signs, so the offset drops out. a and b are the mean of x − y/g over the steps with Q = a and Q = b, offsets included. t lies halfway between the staircase levels on either side of each flip, averaged over the rising and the falling flip, so it is resolved to 0.15 mV. The check value p_decay comes from three steps with x = +1 V and Q = a that hold u at +0.5, −0.5 and +0.5 V, each after a step with Q = b, fitted as Δu = (p − 1)·u + k·(output common mode) + c. The bench fails when (1 − p)/(1 − p_decay) lies outside 1/3 to 3.
+
+The model bench gave these figures (schematic blocks, `signoff sim signoff/spot_sigma.toml model --corner CORNER`):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - p
+     - p_decay
+     - g
+     - t (mV)
+     - a (V)
+     - b (V)
+   * - typical, 27 °C
+     - 0.9999910
+     - 0.9999950
+     - 0.25096
+     - 0.00
+     - 1.00119
+     - −1.00120
+   * - slow_cold, −40 °C
+     - 0.9999900
+     - 0.9999933
+     - 0.25087
+     - 0.00
+     - 1.00110
+     - −1.00121
+   * - fast_hot, 125 °C
+     - 0.9999902
+     - 0.9999929
+     - 0.25108
+     - 0.00
+     - 1.00112
+     - −1.00112
+
+The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/Ci is 0.251 and Cp about 150 fF at every corner. At typical and −40 °C through ``extract()``, every deck read back −40 °C and the generator gave 1.59 µA against 2.05 µA at 27 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - 1 − p from the gain formula exceeded 1 − p from the decay by 1.4 to 1.8 at the three corners, and fell below it (0.73) at typical and −40 °C.
+     - The phase-2 part of the step follows the formula (−9.5 µV per volt of u at typical, against −9.0 from the formula), but the charge injected when the summing switches open moves u by about −238 µV a cycle, and that part changes by +3.6 µV per volt of u (a long run at typical and at −40 °C, schematic blocks, settled common mode).
+     - None in the circuit, since a leak near 1e-5 moves a 192-bit mean by far less than one count. The model keeps p from the gain formula, and the check allows a factor of 3.
+   * - Decay figures taken in the first 17 cycles read 1 − p between 2e-6 and 4e-6.
+     - After enable the output common mode rises from about 1.2 V to 1.71 V with a ratio of about 0.74 a cycle through the switched-capacitor loop, and the hold step follows it by about 0.14 mV per volt.
+     - The fit takes the output common mode of each hold step as a term of its own. It read 1.27e-5 at typical and −40 °C against 1.36e-5 from holds after 25 settling cycles.
+   * - A hold step after a step with Q = b carried 2 to 6 µV more than one after Q = a.
+     - The right plates settle through their 150 kΩ path to a few microvolts in phase 1, and after Q = b the left plates jump by 1 V at x = +1 V.
+     - Every hold of the decay fit follows a step with Q = b.
+   * - The cycles run stopped with "timestep too small" at the header's option set (reltol 1e-4) at 45 µs, and with the whole-circuit option set at 31 to 35 µs in 35-cycle runs at typical and −40 °C (node avdd).
+     - The NaN solution at a clock edge described under whole-circuit simulation.
+     - The whole-circuit option set with a 20 ns maximum step, which ran through at every corner in the 17-cycle run. A run that stops with a timestep error is repeated once with the 1 ns maximum step of the power-up bench, which ran the 35-cycle case through and takes about 125 s for the 17 cycles.
+   * - The threshold run on the whole-circuit option set took 7 minutes for 41 cycles, and with clock_gen and level_up driving cmp it had not finished after 12 CPU-minutes.
+     - Not found.
+     - The comparator alone with a bench clock through 1 kΩ and the header's option set, 6 s.
