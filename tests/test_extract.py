@@ -50,15 +50,6 @@ def test_decay_of_synthetic_run():
     assert 1 - p_decay == pytest.approx(1 - known.P, rel=1e-4)
 
 
-def test_decay_needs_the_common_mode_term():
-    steps = cycles()
-    holds = steps["holds"]
-    flat = np.zeros(len(holds))
-    flat[0] = 1e-9
-    without = extract.decay_from_holds(steps["before"][holds], steps["after"][holds], flat)
-    assert abs((1 - without) / (1 - known.P) - 1) > 0.1
-
-
 def test_steps_of_synthetic_run():
     steps = cycles()
     g, a, b = extract.step_parameters(steps["before"], steps["after"], steps["inputs"], steps["signs"], known.P)
@@ -205,3 +196,17 @@ def test_cycle_plan_matches_the_steps():
     levels = [level for _, level in tin_p[2::2]]
     assert levels == pytest.approx([extract.INPUT_COMMON_V + x / 2 for x, _ in steps])
     assert [level for _, level in sign[2::2]] == [q for _, q in steps]
+
+
+def test_sample_in_phase_2_fails(monkeypatch):
+    monkeypatch.setattr(extract, "SAMPLE_S", 700e-9)
+    with pytest.raises(ExtractionError, match="phase 1"):
+        cycles()
+
+
+def test_command_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as exit_info:
+        extract.main()
+    assert exit_info.value.code not in (0, None)

@@ -17,8 +17,11 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
              | ota, SC CMFB)                 |<-----------| StrongARM, SR   |
              +-------------------------------+   q, qb    | level shift     |
  clk, en, sel, swap (dvdd) --> level_up --> clock_gen --> phases
- spot_sigma_seq (dvdd logic): en, sel, swap, triangular decimation of each half
+ spot_sigma_ctrl (dvdd logic): sequencer (en, sel, swap, triangular decimation of each half)
+                                and characterization engine (v1, v2, extreme, 011 run of each ramp)
 ```
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
@@ -89,14 +92,14 @@ The drawn core covers 33,958 µm² and adds 875 fF of wiring capacitance, 337 fF
 
 ## Tools
 
-The project needs these tools on the machine, where the `chip` image has them: `signoff` (the sign-off command of this workplace), ngspice 45 with the XSPICE d_cosim model and ngspice's ivlng.so, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), and the IHP SG13G2 PDK under `PDK_ROOT`. Python packages are listed in requirements.txt and installed by make. `signoff` judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure on signoff/pending.
+The project needs these tools on the machine, where the `chip` image has them: `signoff` (the sign-off command of this workplace), ngspice 45 with the XSPICE d_cosim model and ngspice's ivlng.so, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Yosys with its built-in read_slang, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. Python packages are listed in requirements.txt and installed by make. `signoff` judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure on signoff/pending.
 
 ## Use
 
     make signoff    # builds the logic and the core layout, and runs signoff on every configuration in signoff/
     make test       # installs the Python packages and runs the tests
 
-.ci/run runs both and prints signoff/pending. Outside CI, `make layout` and `make plot` draw the core and its picture, `make blocks` runs the block benches, `make select_change` the settling after a select change (slow_cold, about 50 minutes), and `make powerup` the whole-macro power-up cases at three corners.
+.ci/run runs both and prints signoff/pending. `make flow` runs the logic through the OpenROAD flow alone, and `make datasheet RUN='…'` writes doc/datasheet.rst and its curves from the spec/ folder of a signoff run. Outside CI, `make layout` and `make plot` draw the core and its picture, `make blocks` runs the block benches, `make select_change` the settling after a select change (slow_cold, about 50 minutes), and `make powerup` the whole-macro power-up cases at three corners.
 
 ## Sources
 
@@ -104,12 +107,14 @@ The project needs these tools on the machine, where the `chip` image has them: `
 |---|---|
 | cells/ | one SPICE subcircuit a block: ptat_gen, sense_core, input_mux, ota, integrator, comparator, level_up, clock_gen, and the analog top spot_sigma |
 | layout/ | Magic script of the sensing core, its EXTBlock step and the plot of its picture |
-| rtl/spot_sigma_seq.sv | sequencer: en, sel, swap at half of a conversion, triangular-window and plain decimation of each half |
+| rtl/ | logic top spot_sigma_ctrl: the sequencer spot_sigma_seq (en, sel, swap at half of a conversion, triangular-window and plain decimation of each half) and the characterization engine spot_sigma_char |
+| model/ | real-number model of the modulator, its Icarus benches for DC conversions and the trim ramps, and the extraction of its parameters from block runs |
+| flow/ | OpenROAD flow of the logic on sg13g2_stdcell (doc/flow.rst) |
 | benches/ | ngspice decks, the d_cosim harness of the sequencer and its Icarus wrapper |
-| spotsigma/ | decimation and the post-processing of the whole-circuit benches |
+| spotsigma/ | decimation, trim, conversion law, the command benches (mean192, tempsense, trim), the post-processing of the whole-circuit decks, the flow report reader and the datasheet generator |
 | signoff/ | sign-off configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits and the pending list |
-| tests/ | pytest tests of the decimation and the post-processing, with their cases, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes and the attempts at the ΔVBE row |
+| tests/ | pytest tests of every measurement, with their cases, and the planted faults in tests/faults/ |
+| doc/ | datasheet and its curves, design review, design notes, the logic flow and the recorded attempts |
 
 ## Ports of the macro
 
