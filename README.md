@@ -64,7 +64,34 @@ The table is spec/table.md of one run of .ci/run on a clean clone of commit b060
 
 function_corners holds the plain mean of 192 bits at −0.5, 0 and +0.5 of full scale against the input, before any trim. The plain mean moves in steps of 2/192 = 0.0104 FS, and at these three inputs the modulator settles into idle patterns of period 2 and 4 that divide 192, so an offset of a few millivolts or a gain error near 1 % can leave the figure at 0. The bench therefore also prints count_step_fs and triangular_error_fs, the triangular-window reading of the same 192 bits. In one mean192 run at typical with 5 mV added to tin_p (vin_fs = 0, schematic core, gear integration), the plain mean moved by one count to 0.0104 FS and the triangular reading to 0.0085 FS, against 0 for both without the added 5 mV. At +0.5 FS both read exactly 0.5.
 
-function_typical checks the modulator and the sequencer in temperature mode, not the temperature. The sequencer swaps the two npn13G2 halfway through a 256-bit conversion, and the chopped triangular reading is compared with the core's own ΔVBE. That ΔVBE is read where Cs samples it, 470 ns into phase 1, two cycles before the clock edge that counts the resulting bit. The figure resolves about 1e-3 FS, the quantization of a 128-cycle triangular half. Temperature accuracy is the subject of temperature_error, which needs the model.
+function_typical checks the modulator and the sequencer in temperature mode, not the temperature. The sequencer swaps the two npn13G2 halfway through a 256-bit conversion, and the chopped triangular reading is compared with the core's own ΔVBE. That ΔVBE is read where Cs samples it, 470 ns into phase 1, two cycles before the clock edge that counts the resulting bit. The figure resolves about 1e-3 FS, the quantization of a 128-cycle triangular half. Temperature accuracy is the subject of temperature_error.
+
+mean192_error and model_agreement come from the same 192-bit runs. Before the whole circuit runs, the bench (spotsigma/mean192.py) takes the corner's model parameters from block runs, drives the model's rising and falling trim ramps through the characterization engine and trims with spotsigma/trim.py, so that error_fs is the plain mean after y = x/m + v0. The model then starts from the integrator state that the transistors held in phase 1 before the first counted decision, and converts the same input over the same counted cycles. model_gap_fs is the difference of the two plain means. In the first check of this path (typical, +0.5 FS, nominal parameters) the model reproduced all 192 counted bits of the transistor run.
+
+### Model, trim and temperature
+
+The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quantizer u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))), with x and u in volts at the modulator input and the integrator output. model/extract.py takes its parameters at a corner from four short block runs through signoff's header and netlist: the bias point, 17 integrator cycles with the comparator (g, a, b and the decay of the state), a slow staircase on the comparator (t) and the OTA's DC gain with Cs, Ci and the summing-node capacitance (p). The model bench prints them at every corner.
+
+The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the extracted core and the generator give ΔVBE in both swap states, block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
+
+### Logic
+
+spot_sigma_ctrl holds the sequencer and the characterization engine on one bit input. The engine counts from v1 (start_offset cycles into each ramp) until the count returns to zero after reaching 64 in the ramp's direction, keeps the extreme, and finds the longest run in which a six-bit running sum stays at +2. The processor reads the results through read_address.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk, rst_n | in | 1 | clock, asynchronous reset, active low |
+| bit_in | in | 1 | modulator bit |
+| start, mode, half_length, settle_length | in | 1, 2, 14, 8 | sequencer start, mode (sel), half length and settle cycles |
+| char_start | in | 1 | starts the engine on the rising and then the falling ramp |
+| ramp_length, start_offset | in | 20, 20 | cycles of each ramp (131072) and the place of v1 in each (7282, −0.8 V) |
+| read_address | in | 4 | result word, read_data follows one clock later |
+| en, sel, swap | out | 1, 2, 1 | to the macro; held at en high, sel 0 and swap low while the engine runs |
+| busy, done | out | 1 | sequencer status |
+| char_busy, char_done, char_failed | out | 1 | engine status; char_failed when a count has not returned to zero by the end of its ramp |
+| read_data | out | 32 | words 0 to 3 first_sum, second_sum, first_count, second_count; 4 to 8 rising v1, v2, first and last 011 cycle, extreme; 9 to 13 the same for the falling ramp |
+
+The flow (doc/flow.rst) takes spot_sigma_ctrl through the stock OpenROAD flow on sg13g2_stdcell at the slow and fast corners with a 5 % derate. The routed logic holds 4,055 cells on a 355 by 355 µm die, 0.056 mm² of cells, above the plan's 0.02 mm²; about half of it is flip-flops of the engine's twelve 20-bit results and counters.
 
 ### Block benches
 
