@@ -175,6 +175,19 @@ Wall time of each run in the clean-clone run named under Results, from its deck 
 
 One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, so the spec check takes about 59 minutes on 8 cores, against the 45 minutes aimed for (doc/attempts/ci_time.rst). The shorter monitor reading saved about 58 CPU-minutes, and the 192-bit runs took 20 CPU-minutes more with the drawn core and the parked plates in them. The function run starts only after the first 192-bit runs finish, so it ends the check. ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, and trapezoidal integration, a fifth faster, both stopped runs at switching events and were rejected.
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail its row.
+
+| Fault | Slip | Row |
+|---|---|---|
+| fault_circuit | the OTA's nMOS cascodes take their gates from the sink bias ib | ota_gain |
+| fault_circuit_model | the OTA's pMOS cascodes take their gates from vss, which drops the gain from 88 to 46 dB and moves the model's p from 0.999991 to 0.99874 at typical (model bench) | temperature_error |
+| fault_layout | the Magic script picks the 1-unit by its column, so three units drive the 1-unit leg (signoff/sense_core.toml) | lvs |
+| fault_logic | the engine takes the first return of the count to zero as v2, without the 64-count arming | logic_bench |
+
+fault_circuit_model fails temperature_error because the block run of the faulty OTA's DC gain stops with a timestep error at −40 °C, the first temperature of the bench, and not through the moved p. Model conversions with the typical ΔVBE show why: a leak of 1.3e-3 moves the temperature by 0.05 K, and the row is missed only once p falls to about 0.99 (2.5 K at 125 °C), an OTA gain near 28 dB.
+
 ## Open items
 
 Besides the parts that are not built yet, signoff/pending lists two open items. The spec check takes longer than the 45 minutes aimed for on 8 cores (doc/attempts/ci_time.rst records three attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
