@@ -200,9 +200,6 @@ Whole-circuit simulation
 Model, trim and temperature
 ---------------------------
 
-Model parameters
-----------------
-
 The real-number model (model/spot_sigma_model.sv) steps u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))) on every rising clk edge, with Q = a for u ≥ t and b below t. x is tin_p − tin_n and u is out_p − out_n of the integrator, both in volts. u(i) is the output that phase 2 of the cycle started by edge i leaves, held through phase 1 of the next cycle. The comparator decides on it just after edge i + 1, so the macro's bit after edge i + 1 is the model's bit_out after that edge. A whole-circuit comparison starts the model from v(out_p) − v(out_n) read in phase 1.
 
 model/extract.py obtains the five parameters at one corner from four block runs through the signoff header and netlist (the model bench, `python3 -m model.extract`). Other benches call ``extract()`` with a temperature, which is written as a ``.temp`` line after the header and read back from every deck.
@@ -282,7 +279,7 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
 
    * - 1 − p from the gain formula exceeded 1 − p from the decay by 1.4 to 1.8 at the three corners, and fell below it (0.73) at typical and −40 °C.
      - The phase-2 part of the step follows the formula (−9.5 µV per volt of u at typical, against −9.0 from the formula), but the charge injected when the summing switches open moves u by about −238 µV a cycle, and that part changes by +3.6 µV per volt of u (a long run at typical and at −40 °C, schematic blocks, settled common mode).
-     - None in the circuit, since a leak near 1e-5 moves a 192-bit mean by far less than one count. The model keeps p from the gain formula, and the check allows a factor of 3, or 1e-4 apart: at 125 °C in the temperature bench (typical) the decay read 5.5e-5 against 1.7e-5 from the formula, which at a reading of 0.07 FS moves the temperature by about 0.1 K.
+     - None in the circuit, since a leak near 1e-5 moves a 192-bit mean by far less than one count. The model keeps p from the gain formula, and the check allows a factor of 3, or 1e-4 apart: at 125 °C in the temperature bench (typical) the decay read 5.5e-5 against 1.7e-5 from the formula, which at a reading of 0.07 FS moves the temperature by about 0.1 K. At slow_cold in a clean-clone run, one temperature's decay read a slight growth (p_decay = 1.0000013), within the run's resolution of a few 1e-6, and the extraction refused it; leaks within 1e-4 of the formula are now accepted whatever their sign.
    * - Decay figures taken in the first 17 cycles read 1 − p between 2e-6 and 4e-6.
      - After enable the output common mode rises from about 1.2 V to 1.71 V with a ratio of about 0.74 a cycle through the switched-capacitor loop, and the hold step follows it by about 0.14 mV per volt.
      - The fit takes the output common mode of each hold step as a term of its own. It read 1.27e-5 at typical and −40 °C against 1.36e-5 from holds after 25 settling cycles.

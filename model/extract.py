@@ -171,12 +171,15 @@ def threshold_from_ramp(levels, bits):
 
 
 def check_decay(p, p_decay, factor=DECAY_FACTOR, absolute=DECAY_ABSOLUTE):
+    # the decay run resolves the leak to a few 1e-6, so it may even read a slight growth
+    if abs(p - p_decay) < absolute:
+        return (1 - p) / (1 - p_decay) if p_decay != 1 else math.inf
     if not p_decay < 1:
         raise ExtractionError(f"the block run shows no decay (p_decay = {p_decay:.8f})")
     ratio = (1 - p) / (1 - p_decay)
-    if not 1 / factor <= ratio <= factor and abs(p - p_decay) >= absolute:
+    if not 1 / factor <= ratio <= factor:
         raise ExtractionError(f"1 - p from the gain ({1 - p:.3g}) and from the decay ({1 - p_decay:.3g}) "
-                              f"differ by more than a factor of {factor:g}")
+                              f"differ by more than a factor of {factor:g} and by more than {absolute:g}")
     return ratio
 
 

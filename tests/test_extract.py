@@ -89,8 +89,10 @@ def test_decay_check_both_ways():
         extract.check_decay(1 - 4e-4, 1 - 1e-4)
     # leaks a few 1e-5 apart agree within the absolute tolerance
     assert extract.check_decay(1 - 1.7e-5, 1 - 5.5e-5) == pytest.approx(1.7 / 5.5)
+    # a slight growth within the run's resolution is accepted, a clear one is not
+    assert extract.check_decay(1 - 1e-5, 1 + 1.3e-6) < 0
     with pytest.raises(ExtractionError, match="no decay"):
-        extract.check_decay(1 - 1e-5, 1 + 1e-6)
+        extract.check_decay(1 - 1e-5, 1 + 2e-4)
 
 
 # comparator ramp
