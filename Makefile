@@ -61,11 +61,12 @@ powerup: rtl layout
 	  $(SIGNOFF) sim benches/powerup.toml powerup --corner $$corner --samples 0 -j 2 || status=1; \
 	done; exit $$status
 
-# datasheet and its curves from the spec/ folder of a signoff run, named by RUN
+# datasheet and its curves from a signoff run of spot_sigma, named by RUN
 SPEC ?= spec
+RUNS ?= $(BUILD)/signoff/spot_sigma/spec
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'" >&2; exit 1; }
-	$(PYTHON) -m spotsigma.datasheet $(SPEC) --run "$(RUN)"
+	$(PYTHON) -m spotsigma.datasheet $(SPEC) --runs $(RUNS) --run "$(RUN)"
 
 pending:
 	@cat signoff/pending

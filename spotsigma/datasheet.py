@@ -143,7 +143,8 @@ def plot_loop(spec, path):
     if table.shape[1] != 4:
         raise DatasheetError(f"garbled {data}")
     keep = table[:, 0] >= 100
-    frequency, magnitude, phase = table[keep, 0], table[keep, 1], table[keep, 3]
+    frequency, magnitude = table[keep, 0], table[keep, 1]
+    phase = np.unwrap(table[keep, 3], period=360)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
     top.semilogx(frequency, 20 * np.log10(magnitude))
     top.axhline(0, color="grey", lw=0.8)
@@ -191,7 +192,8 @@ def table_rows(rows, limits):
             least, typical, greatest = summary(values)
         else:
             least = typical = greatest = None
-        lines.append([spec_row.get("about", name), limit_text(spec_row), number(least),
+        about = spec_row.get("about", name).replace("|", "\\|")
+        lines.append([about, limit_text(spec_row), number(least),
                       number(typical), number(greatest), spec_row.get("unit", ""),
                       SOURCE.get(bench, "") if values else "not measured"])
     return lines
@@ -207,12 +209,12 @@ def rst_table(header, lines):
     return "\n".join(out)
 
 
-def write(spec, run_name, doc):
+def write(spec, runs, run_name, doc):
     rows = read_values(spec)
     limits = tomllib.loads(LIMITS.read_text())
     plot_dvbe(rows, doc / "dvbe_error.png")
-    plot_temperature(spec, doc / "temperature_error.png")
-    plot_loop(spec, doc / "ota_loop.png")
+    plot_temperature(runs, doc / "temperature_error.png")
+    plot_loop(runs, doc / "ota_loop.png")
     with tempfile.TemporaryDirectory() as folder:
         plot_ramps(doc / "trim_ramps.png", Path(folder))
     corners = [[corner["name"], corner["process"], f"{corner['vdd']:g}",
@@ -230,12 +232,13 @@ def write(spec, run_name, doc):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", type=Path, help="spec/ folder of the run")
+    parser.add_argument("spec", type=Path, help="folder of the run's values.csv")
+    parser.add_argument("--runs", type=Path, help="folder of the run's bench folders (default: spec)")
     parser.add_argument("--run", required=True, help="name of the run, as the datasheet cites it")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.spec, arguments.run, arguments.doc)
+        write(arguments.spec, arguments.runs or arguments.spec, arguments.run, arguments.doc)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 
