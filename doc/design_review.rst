@@ -137,7 +137,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
      - A plain mean of 192 bits moves in steps of 2/192 = 0.0104 FS, and at 0 and ±0.5 FS the idle patterns (period 2 and 4) divide 192, so an offset up to about ±5 mV or a gain error up to about 1 % can still print raw_error_fs = 0.
      - serious
      - mean192 prints count_step_fs and the triangular-window reading of the same 192 bits (triangular_error_fs) beside the plain figure. The README states what the plain row resolves. The model starts from the transistor run's integrator state, read in phase 1 before the first counted decision, and converts the same 192 cycles (model_agreement).
-     - mean192 at typical, vin_fs = 0, once as is and once with 5 mV added to tin_p (schematic, gear, reltol 1e-3): the plain mean moved from 0 to 0.0104 FS (one count) and the triangular reading from 0 to 0.0085 FS. At vin_fs = +0.5 both read exactly 0.5. tests/test_post.py checks the two figures with a known pattern.
+     - mean192 at typical, vin_fs = 0, once as is and once with 5 mV added to tin_p (schematic, gear, reltol 1e-3): the plain mean moved from 0 to 0.0104 FS (one count) and the triangular reading from 0 to 0.0085 FS. At vin_fs = +0.5 both read exactly 0.5. tests/test_post.py checks the two figures with a known pattern. In the clean-clone run of 7a9367f the model, started from the transistor integrator state, reproduced every counted bit in the eight finished 192-bit runs (model_gap_fs 0), and after each corner's trim error_fs was at most 0.00063 FS; tests/test_mean192.py checks the instant of the state and the trim.
    * - V2
      - The OTA input common mode follows charge balance on the summing node (vcmi + 0.75 V − the selected input's common mode), and the ota bench ran at one common mode only.
      - moderate

@@ -21,11 +21,11 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
                                 and characterization engine (v1, v2, extreme, 011 run of each ramp)
 ```
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The datasheet, doc/datasheet.rst, is written by `make datasheet` from a finished signoff run (template doc/datasheet.rst.in).
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit b060374 (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents and comments only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and SIGNOFF OPEN for signoff/spot_sigma.toml, with every failing item on signoff/pending. Rows marked not measured belong to parts that are not built yet. signoff words every row of a models configuration as met on the schematic, but in this run every bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The ΔVBE row reads 0.27093 %, the figure of the extracted block. The goal monitor_separation_sigmas was 3.44 with the 6/2 µm nMOS monitor, against 5.35 with the 1/2 µm device in the run of commit 9ad6b4f and 8 in the specification's stretch row (doc/attempts/monitor_separation.rst).
+The table is spec/table.md of one run of .ci/run on a clean clone of commit b060374 (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it, before the model, trim, logic and flow were built, so their rows read not measured. A clean-clone run of commit 7a9367f, which holds every part, was still running when this page was written. Its finished run folders (build/signoff/spot_sigma/spec of that clone) gave these figures, extracted core and schematic blocks: mean192_error at most 0.00063 FS and model_agreement 0 FS in the eight finished 192-bit runs (fast_hot at +0.5 FS was still running), the model reproducing every counted bit from the transistor integrator state; temperature_error 0.13 °C at typical, −0.62 °C at slow_cold and 0.30 °C at fast_hot, every one at 125 °C (model fed with the extracted core's ΔVBE, parameters from block runs at −40, 0, 27, 70 and 125 °C); residual_offset 0.0004 to 0.0012 mV. Earlier single-corner runs at typical (`signoff sim`) gave trim_reference v0 0.818 of |r/(2fs)|, gain 0.0062 %, leak 0.0013, no bad capture accepted, logic_bench 0 failures, logic_reset 0 unknown outputs, and for the routed logic a setup slack of 792.4 ns, a hold slack of 0.126 ns and 0 violations. signoff words every row of a models configuration as met on the schematic, but these benches simulated the sensing core as its extracted layout (C only). The datasheet is generated from a finished run by `make datasheet` and is not yet in the tree.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -190,8 +190,8 @@ fault_circuit_model fails temperature_error because the block run of the faulty 
 
 ## Open items
 
-Besides the parts that are not built yet, signoff/pending lists two open items. The spec check takes longer than the 45 minutes aimed for on 8 cores (doc/attempts/ci_time.rst records three attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
+Every part of the specification is built. signoff/pending lists two open items. The spec check takes longer than the 45 minutes aimed for on 8 cores (doc/attempts/ci_time.rst records three attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
-The nMOS process monitor is a 6/2 µm device since the run named under Results; block runs of its voltage (doc/attempts/monitor_separation.rst) put the corners about 10 of its 3σ apart against 5.1 with the 1/2 µm device, but the clean-clone run read 3.44 on the modulator's code: the 64-cycle code steps by 0.0037 FS and carries the modulator's own offset, which the block runs leave out.
+The nMOS process monitor is a 6/2 µm device since the run of commit b060374; block runs of its voltage (doc/attempts/monitor_separation.rst) put the corners about 10 of its 3σ apart against 5.1 with the 1/2 µm device, but that clean-clone run read 3.44 on the modulator's code: the 64-cycle code steps by 0.0037 FS and carries the modulator's own offset, which the block runs leave out.
