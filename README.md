@@ -21,21 +21,21 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
                                 and characterization engine (v1, v2, extreme, 011 run of each ramp)
 ```
 
-The datasheet, doc/datasheet.rst, is written by `make datasheet` from a finished signoff run (template doc/datasheet.rst.in).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datasheet` from the run named under Results.
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit b060374 (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it, before the model, trim, logic and flow were built, so their rows read not measured. A clean-clone run of commit 7a9367f, which holds every part, was still running when this page was written. Its finished run folders (build/signoff/spot_sigma/spec of that clone) gave these figures, extracted core and schematic blocks: mean192_error at most 0.00063 FS and model_agreement 0 FS in the eight finished 192-bit runs (fast_hot at +0.5 FS was still running), the model reproducing every counted bit from the transistor integrator state; temperature_error 0.13 °C at typical, −0.62 °C at slow_cold and 0.30 °C at fast_hot, every one at 125 °C (model fed with the extracted core's ΔVBE, parameters from block runs at −40, 0, 27, 70 and 125 °C); residual_offset 0.0004 to 0.0012 mV. Earlier single-corner runs at typical (`signoff sim`) gave trim_reference v0 0.818 of |r/(2fs)|, gain 0.0062 %, leak 0.0013, no bad capture accepted, logic_bench 0 failures, logic_reset 0 unknown outputs, and for the routed logic a setup slack of 792.4 ns, a hold slack of 0.126 ns and 0 violations. signoff words every row of a models configuration as met on the schematic, but these benches simulated the sensing core as its extracted layout (C only). The datasheet is generated from a finished run by `make datasheet` and is not yet in the tree.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 7a9367f (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change the datasheet generator, its tests and documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF FAIL on one planted fault: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults, and signoff/pending). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 |  | FS |  |  |  | not measured |
-| Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 |  | FS |  |  |  | not measured |
+| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 | 0.000629 | FS | slow_cold vin_fs=-0.5 | 0 | 0.000629 | met on the schematic |
+| Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000221 | FS | typical | 0.000221 | 0.000221 | met on the schematic |
 | Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22517 | mW | typical | 0.22517 | 0.22517 | met on the schematic |
 | Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1926 | mV | typical, 3sigma of 20 samples | -6.1926 | 5.0428 | met on the schematic |
-| Offset left after the ramp trim (model) | at most 0.3 |  | mV |  |  |  | not measured |
+| Offset left after the ramp trim (model) | at most 0.3 | 0.00121 | mV | slow_cold | 0.00038 | 0.00121 | met on the schematic |
 | dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27093 | % | fast_hot temp=125 | -0.1472 | 0.27093 | met on the schematic |
 | dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.40914 | % | typical temp=125, 3sigma of 20 samples | -0.3674 | 0.40914 | met on the schematic |
 | OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 87.581 | dB | slow_cold | 87.581 | 89.19 | met on the schematic |
@@ -44,20 +44,20 @@ The table is spec/table.md of one run of .ci/run on a clean clone of commit b060
 | PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.892 | us | fast_hot | 3.7848 | 21.892 | met on the schematic |
 | Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82686 | V | slow_cold | 0.63846 | 0.82686 | met on the schematic |
 | Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72658 | V | slow_cold | 0.63661 | 0.72658 | met on the schematic |
-| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 |  | C |  |  |  | not measured |
-| Temperature error after the 27 C trim, stretch | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
+| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 | -0.6176 | C | slow_cold | -0.6176 | 0.3044 | met on the schematic |
+| Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.6176 | C | slow_cold | -0.6176 | 0.3044 | met on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.27941 | FS | slow_cold temp=27 | 0.27941 | 0.27941 | measured on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.22059 | FS | fast_hot temp=27 | 0.22059 | 0.22059 | measured on the schematic (stretch) |
 | nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0057082 | FS | typical, sigma of 8 samples | 0.0057082 | 0.0057082 | measured on the schematic (stretch) |
-| Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 |  |  |  |  |  | not measured |
-| Trim on the reference model: gain error | at most 1 |  | % |  |  |  | not measured |
-| Trim on the reference model: leak error | at most 0.02 |  |  |  |  |  | not measured |
-| Truncated or garbled captures that the trim accepted | at most 0 |  |  |  |  |  | not measured |
-| Failures of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 | 0.8177 |  | typical | 0.8177 | 0.8177 | met |
+| Trim on the reference model: gain error | at most 1 | 0.0062 | % | typical | 0.0062 | 0.0062 | met |
+| Trim on the reference model: leak error | at most 0.02 | 0.001284 |  | typical | 0.001284 | 0.001284 | met |
+| Truncated or garbled captures that the trim accepted | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Failures of the self-checking logic bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 | 792.38 | ns | typical | 792.38 | 792.38 | met |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1263 | ns | typical | 0.1263 | 0.1263 | met |
+| Routing, DRC and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Sensing core area, reported | no limit | 33958 | um2 | the bounding box of sense_core | 33958 | 33958 | measured (stretch) |
 
 ### What the whole-circuit rows resolve
@@ -160,20 +160,26 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-Wall time of each run in the clean-clone run named under Results, from its deck to its log, with up to eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time. The spec check of spot_sigma took 3534 s (59 minutes) in the run of commit b060374, and .ci/run about 61 minutes (sense_core's configuration took under a minute of it). The previous column is the run of commit 9ad6b4f (3842 s).
+Wall time of each run in the clean-clone run named under Results, from its first file to its last, with up to eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The spec check of spot_sigma took 4684 s (78 minutes). The command benches (mean192, tempsense, trim, model) include their block runs and model runs.
 
-| Bench | Runs | Longest run (min) | Sum (min) | Sum before (min) |
-|---|---|---|---|---|
-| mean192 | 9 | 26.0 | 220.8 | 241.0 |
-| monitor | 10 | 12.4 | 114.8 | 121.0 |
-| offset | 20 | 1.7 | 33.7 | 40.1 |
-| function | 1 | 32.5 | 32.5 | 35.5 |
-| stress | 3 | 10.7 | 30.8 | 32.9 |
-| dvbe | 69 | 0.1 | 3.0 | 3.5 |
-| startup | 3 | 0.1 | 0.4 | 0.5 |
-| ota | 3 | under 0.1 | under 0.1 | 0.1 |
+| Bench | Runs | Longest run (min) | Sum (min) |
+|---|---|---|---|
+| mean192 | 9 | 34.1 | 283.1 |
+| monitor | 10 | 15.0 | 143.3 |
+| stress | 3 | 15.2 | 44.2 |
+| function | 1 | 43.9 | 43.9 |
+| offset | 20 | 2.4 | 43.8 |
+| tempsense | 3 | 7.7 | 22.7 |
+| flow | 1 | 8.1 | 8.1 |
+| trim | 3 | 1.4 | 4.1 |
+| dvbe | 69 | 0.1 | 4.0 |
+| logic | 1 | 0.7 | 0.7 |
+| startup | 3 | 0.2 | 0.5 |
+| ota | 3 | 0.0 | 0.1 |
+| trim_reference | 1 | 0.0 | 0.0 |
+| logic_reset | 1 | 0.0 | 0.0 |
 
-One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, so the spec check takes about 59 minutes on 8 cores, against the 45 minutes aimed for (doc/attempts/ci_time.rst). The shorter monitor reading saved about 58 CPU-minutes, and the 192-bit runs took 20 CPU-minutes more with the drawn core and the parked plates in them. The function run starts only after the first 192-bit runs finish, so it ends the check. ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, and trapezoidal integration, a fifth faster, both stopped runs at switching events and were rejected.
+One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, which sets the nine 192-bit runs, the monitor runs and the function run. ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, and trapezoidal integration, a fifth faster, both stopped runs at switching events and were rejected (doc/attempts/ci_time.rst).
 
 ## Planted faults
 
@@ -186,7 +192,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | fault_layout | the Magic script picks the 1-unit by its column, so three units drive the 1-unit leg (signoff/sense_core.toml) | lvs |
 | fault_logic | the engine takes the first return of the count to zero as v2, without the 64-count arming | logic_bench |
 
-fault_circuit_model fails temperature_error because the block run of the faulty OTA's DC gain stops with a timestep error at −40 °C, the first temperature of the bench, and not through the moved p. Model conversions with the typical ΔVBE show why: a leak of 1.3e-3 moves the temperature by 0.05 K, and the row is missed only once p falls to about 0.99 (2.5 K at 125 °C), an OTA gain near 28 dB.
+fault_circuit_model does not pass: signoff needs its row to go from pass to fail, and instead the block run of the faulty OTA's DC gain stops with a timestep error at −40 °C, the first temperature of the bench, so the row gives no value, and the moved p does not move the figure. Model conversions with the typical ΔVBE show why: a leak of 1.3e-3 moves the temperature by 0.05 K, and the row is missed only once p falls to about 0.99 (2.5 K at 125 °C), an OTA gain near 28 dB.
 
 ## Open items
 
