@@ -56,7 +56,9 @@ ccmp_n outn 0 50f
 
 .control
 let t_end = 4u + 34u
-tran 2n $&t_end 0 1n
+* 5 ns maximum step, because at 20 ns two of the twenty mismatch samples stopped at the first
+* clock edge with a failed Newton step, which the kit's PSP103 does not recover from
+tran 2n $&t_end 0 5n
 
 * sample late in phase 1, where the output holds the last phase 2 result
 linearize v(outp) v(outn)

@@ -69,6 +69,9 @@ Sensing core layout
    * - Block dvbe bench, schematic, fast_hot at −40 °C: timestep too small in the core's npn13G2 once a replica unit was added for the operating-point print.
      - The replica's gate loaded vbp and changed the start-up.
      - The replica's gate and drain follow vbp and the generator's unit drain through controlled sources.
+   * - The 32 dummy PMOS of the ring, every terminal on avdd, cost about 11 % of a whole-circuit cycle.
+     - ngspice evaluates every device in every Newton iteration, whether it carries current or not.
+     - The ring is drawn as 8 long devices in place of 16 dummy pairs, one for each of rows 0 and 4 and one for each end of rows 1 to 3, with their poly and diffusion edges where the pairs had theirs, so every unit keeps the same neighbours at the same distances. LVS still matches 50 devices, the nine dvbe figures of the block bench (three corners, −40, 27 and 125 °C) are unchanged in every printed digit, and the wiring capacitance is 871.7 fF. A 40 µs function run at typical took 246 s of CPU time against 266 s, with the same 34 decisions.
    * - ngspice stopped on the core instance ("0 formal but 1 actual params") once the extracted core replaced the schematic.
      - An extracted subcircuit takes no parameter, so selft=0 could no longer be passed to the core.
      - The instance parameter is gone. The whole-circuit decks set rth=0 on the two core npn13G2 models with altermod, which is what selft=0 does in the kit's model. The block benches keep self-heating on.
@@ -101,8 +104,8 @@ OTA and integrator
      - Cause
      - Fix
    * - The offset bench stopped with "timestep too small" at the node ib_ota, always at a clock_gen phase edge, at typical only. The same deck with bench phases ran cleanly.
-     - Not found. Phase-line wire loads and the OTA bias decoupling, added on the way, did not cure it on their own.
-     - A 1 ns maximum step in the offset bench, which costs 100 to 150 s a run.
+     - A Newton step that fails where a phase starts, which the kit's PSP103 does not recover from (whole-circuit simulation, below).
+     - A 5 ns maximum step in the offset bench. At 20 ns, 2 of the 20 mismatch samples stopped at the first clock edge. At 5 ns all 20 ran and gave −6.193 to +5.044 mV at mean ± 3σ, against −6.193 to +5.043 mV at 1 ns in the clean-clone run of 7a9367f, and a run at typical without mismatch took 76 s against 115 s.
    * - Up to 1.64 V on the Cs input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and about 1.54 V in steady state (stress, typical).
      - The right plate took vcmi through a bare transmission gate, and its phase-1 step (the input's charge plus the summing nodes' common-mode error) reached the left plate faster than the mux path could take it.
      - An rppd of about 150 kΩ in each right plate's phase-1 path (45 ns with Cs at typical). The plates now reach 1.43 V at slow_cold and 1.50 V at fast_hot (stress, schematic core) for under 1 ns at the start of phase 1, from the channel charge of the closing switches.
@@ -196,6 +199,9 @@ Whole-circuit simulation
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.
+   * - At ngspice's default trtol of 7 every whole-circuit run stopped with "timestep too small" within 20 cycles. Of 24 runs of the macro at typical with bench controls and maximum steps of 2.5 to 30 ns, 15 stopped 18.6 to 20.5 ns after a rising clock edge, 4 at 518 to 519 ns, 3 at 25.5 to 26.3 ns and one in the supply ramp.
+     - Each stop is one time step that does not converge where a switching cascade or a regeneration begins after a quiet stretch. At the p1 start busy2 drags clear2 through its threshold and the start NAND fires p1eb, p1e and p1. The p2 start is the same, and at 25 ns cmp starts the StrongARM. The step has grown to 1.3 to 2.3 ns by then, because the nodes that lead each cascade carry less charge than chgtol (10 fC), which the truncation-error control does not see. The kit's PSP103 has no voltage limiting, and ngspice begins the shortened retries of an OSDI device from the failed iterate instead of a prediction, so every retry fails and the solution turns NaN. The clock generator alone, with ideal clk_h and en_h and 50 fF phase loads, stopped in 1 of 16 runs, and with its level shifters in 5 of 16. The same generator with Berkeley level-1 MOSFETs, which limit each Newton step and predict the retry, ran 16 of 16, and so did a version with Schmitt triggers in place of the four sharpening inverters, which with the kit's PSP103 stopped in 16 of 16 runs at trtol 7 and 13 of 16 at trtol 1.
+     - None in the circuit, since the same topology converges with limited models. chgtol = 1e-15 lets the control see those nodes. trtol 7 then ran 22 of 24 whole-macro runs, and both stops fell in the supply ramp, which a breakpoint every 2 ns through the ramp cleared in 72 of 72 runs at three corners. With both, a 40 µs function run at typical gave the same 34 decisions in 232 s of CPU time, against 246 s at trtol 1, so the extra steps take back nearly all that trtol 7 saves, and the whole-circuit decks keep trtol 1. 30 fF on each of the four sharpening nodes cleared the phase starts but not the comparator decision (6 of 24 runs stopped), and 10 fF made the stops more frequent (9 of 16 in the generator alone). doc/attempts/ci_time.rst has the runs.
 
 Model, trim and temperature
 ---------------------------

@@ -164,7 +164,82 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
      - Not met; three attempts are recorded in doc/attempts/ci_time.rst. A 64-cycle monitor reading in place of 128 (about 58 CPU-minutes), functional decks that stop 2 µs after their last counted bit (about 7 CPU-minutes). A cycle costs about 700 accepted and 300 rejected time points in four clusters at the clock edges; ngspice's trtol of 7 in place of the 1 it takes under XSPICE, six times faster, stopped the supply ramp at every corner and, switched on after the start-up, stopped at a clock edge, and trapezoidal integration in the functional decks stopped at clock edges once the plates were parked. The clean-clone spec check took 3842 s (64 minutes) before these cuts, against 4041 s before the core was drawn, and 3534 s (59 minutes) after them in the run of b060374, so the 45-minute aim is not met. At typical, the plain 192-bit mean read no error at any of the three inputs before and after the shorter monitor reading. Its triangular reading read exactly 0 and 0.5 at 0 and +0.5 FS before (schematic core) and after, and −0.4970 at −0.5 FS after. function_typical read 0.000248 FS before and 0.000019 FS after, both within its 1e-3 FS resolution. The monitor codes moved by 2 to 4 counts of the 64-cycle window (0.4186 to 0.4118 FS at slow_cold, 0.3485 to 0.3346 FS at fast_hot), between runs that also differ in the circuit (drawn core, parked plates), so the effect of the shorter window alone was not isolated. At typical without mismatch the nMOS monitor code read 0.3845 FS over 128 cycles before and 0.3860 FS over 64 cycles after (one count is 0.0037 FS), with mon_n at 0.3832 V in both runs. A mean192 run at typical, +0.5 FS, with this commit's circuit (generator, multiplexer and monitor changed) read a plain mean of 0.5 (raw_error_fs 0) and a triangular reading of 0.49702 FS against 0.5 before; that run changes the circuit as well as the stop time, so the stop time alone was not isolated. The clean-clone run named in the README gives every row after these cuts.
      - CI wall time and the CPU table in the README
 
+Review of the drawn core and the model
+--------------------------------------
+
+The project with the drawn core, the model, the trim, the engine and the flow was reviewed the same way, by reading every netlist, the layout script, the model, the extraction, the engine, the trim, the conversion law and the benches, and by runs on copies. The rows below are its cases. A row whose fix is not made yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A ramp that starts at another sub-step phase against the clock leaves v0 outside its bound in 6 of 40 captures (up to 2.6 times the bound), because each pass's v0 lies on a one-step grid and the rising and falling lags do not cancel to half a step.
+     - serious
+     - Not made yet.
+     - trim_reference_v0 judges one phase.
+   * - W2
+     - Garbled captures (v2 late by 100 steps, 0.1 % bit flips, a 10-bit slip) are accepted away from the reference parameters, and the lag allowance grows to 176 steps as p rises.
+     - moderate
+     - Not made yet.
+     - trim_reference_bad_captures covers the reference parameters.
+   * - W3
+     - The leak flag does not flag p = 0.99, which costs about 2.5 K at 125 °C.
+     - moderate
+     - Not made yet.
+     - None.
+   * - W4
+     - A 10 mV offset, a 2 % gain error, p = 0.99, a doubled g or t = 50 mV each keep the plain 192-bit gap at or below 0.0104 FS, so model_agreement cannot see a wrong model.
+     - moderate
+     - Not made yet.
+     - None.
+   * - W5
+     - The parameter extraction stops on a degraded block instead of measuring it (a ±3 mV staircase against a 4.4 mV comparator offset σ, no fallback for the gain deck, p from the gain formula), which is why fault_circuit_model is not caught.
+     - serious
+     - Not made yet.
+     - fault_circuit_model stands on signoff/pending.
+   * - W6
+     - The model and the ΔVBE rows take the unloaded DC ΔVBE, while at slow_cold and −40 °C the ΔVBE that Cs samples is 0.13 % higher (about +0.3 K), because the 1-unit leg settles through the right plate's 150 kΩ.
+     - moderate
+     - Not made yet.
+     - None.
+   * - W7
+     - A whole-circuit cycle costs 7 to 11 s of CPU time at trtol 1, and at ngspice's default trtol of 7 every run stops with a timestep error at a phase start, at the comparator decision or in the supply ramp. The 32 dummy PMOS of the drawn core cost 11 % of a cycle.
+     - serious
+     - The stops are Newton failures of one step where a cascade or a regeneration starts after a quiet stretch (the two phase starts and the StrongARM), and the kit's PSP103 does not recover from them, because it has no voltage limiting and ngspice restarts an OSDI device from the failed iterate. The same clock generator with level-1 MOSFETs runs at trtol 7, so the circuit is not changed there. trtol 7 holds only with chgtol = 1e-15 and breakpoints through the supply ramp, which take back nearly all that it saves (232 s against 246 s for a 40 µs function run at typical), so every whole-circuit deck keeps trtol 1. The dummy ring is drawn as 8 long devices in place of 32 (about 8 % of a cycle), and the offset bench takes a 5 ns maximum step in place of 1 ns. The 30-minute aim is not met and stays on signoff/pending, with three attempts on the cause in doc/attempts/ci_time.rst.
+     - A 40 µs function run at typical gives the same 34 decisions, one by one, with 32 and with 8 dummies at trtol 1, and at trtol 7 with chgtol = 1e-15. CI wall time and the CPU table in the README.
+   * - W8
+     - The corner crossings that the specification's ranges allow were run for ptat_gen and sense_core only.
+     - moderate
+     - Not made yet.
+     - None.
+   * - W9
+     - temperature_error runs nominal devices only, and the trim's gain m cancels in the error, so the row does not exercise the trim.
+     - moderate
+     - Not made yet.
+     - None.
+   * - W10
+     - The Cs plate overshoot (1.47 to 1.49 V) comes from the right plate sharing charge with slowp when p1r closes while p1 is still high, not from switch charge.
+     - minor
+     - Not made yet.
+     - stress prints plate_max_v, and plate_max_v stands on signoff/pending.
+   * - W11
+     - After enable into a 1.3 V test input the summing nodes go to −0.29 to −0.46 V for two or three cycles, because the phases run before the generator has started, and stress reads maxima only.
+     - minor
+     - Not made yet.
+     - None.
+   * - W12
+     - ptat_startup judges start-up against its own final value, and the ota bench biases with an ideal current 8 % above the generator at slow_cold and 14 % below at fast_hot.
+     - minor
+     - Not made yet.
+     - None.
+
 Cases not run yet
 -----------------
 
-The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up while dvdd is still off was simulated for the level shifter alone. In the whole macro (``make powerup``) ngspice stops with a timestep error during the supply ramp, so the stress bench ramps both supplies together and this case stays open.
+The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up 10 µs before dvdd starts at every corner in the whole macro (``make powerup``, V5), and the stress bench ramps both supplies together.

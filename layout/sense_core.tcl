@@ -23,6 +23,8 @@ proc device {kind args} {
 
 set pmos_unit [device sg13_hv_pmos w 6 l 25 nf 1 botc 0]
 set pmos_cascode [device sg13_hv_pmos w 6 l 2 nf 1 botc 0]
+set pmos_dummy_row [device sg13_hv_pmos w 6 l 159.52 nf 1 botc 0]
+set pmos_dummy_end [device sg13_hv_pmos w 6 l 29.52 nf 1 botc 0]
 set pmos_limiter [device sg13_hv_pmos w 1 l 10 nf 1 botc 0]
 set nmos_switch [device sg13_hv_nmos w 2 l 0.5 nf 1 botc 0]
 set nmos_off [device sg13_hv_nmos w 0.45 l 0.5 nf 1 botc 0]
@@ -120,9 +122,9 @@ foreach net $spines {
 
 # pmos block
 # Rows 1 to 3 and columns 1 to 3 hold the units u1 u2 u3 / u4 u5 u6 / u7 u8 u9, top row first.
-# u5 in the centre is the 1 and the eight around it are the 8. Rows 0 and 4 and columns 0 and 4
-# are dummies tied to avdd. Every unit has its cascode at its left, unmirrored, so each one
-# sees the same stubs, jog and tracks, and only its cascode drain track differs.
+# u5 in the centre is the 1 and the eight around it are the 8. Every unit has its cascode at its
+# left, unmirrored, so each one sees the same stubs, jog and tracks, and only its cascode drain
+# track differs. Rows 0 and 4 and columns 0 and 4 are a ring of dummies tied to avdd.
 set row_y0 96.0
 set row_pitch 15.0
 set column_pitch 32.5
@@ -171,14 +173,30 @@ proc pair {tag r j gate_unit gate_cascode drain} {
     hookpin mu$tag S d$r avdd
 }
 
-for {set r 0} {$r <= 4} {incr r} {
-    for {set j 0} {$j <= 4} {incr j} {
-        if {[info exists unit_at($r,$j)]} {
-            set n $unit_at($r,$j)
-            pair $n $r $j vbp vbc [expr {$n == 5 ? "one" : "eight"}]
-        } else {
-            pair d${r}_$j $r $j avdd avdd avdd
-        }
+# dummy ring
+# Each side of the ring is drawn as few long devices, each with its poly and diffusion edge
+# where the dummy pair's would be, because a device with every terminal on avdd carries
+# nothing and still costs its evaluation in every time step of a whole-circuit run. The top
+# and bottom rows are one device each, and the ends of rows 1 to 3 one device a pair.
+proc dummy {tag cell x r} {
+    place md$tag $cell $x [row_y $r]
+    hookpin md$tag G g$r avdd
+    hookpin md$tag D d$r avdd
+    hookpin md$tag S d$r avdd
+}
+# a pair's gates span column_x - 1 to column_x + 28.52
+foreach r {0 4} {
+    dummy row$r $pmos_dummy_row [expr {[column_x 0] + 78.76}] $r
+}
+for {set r 1} {$r <= 3} {incr r} {
+    dummy left$r $pmos_dummy_end [expr {[column_x 0] + 13.76}] $r
+    dummy right$r $pmos_dummy_end [expr {[column_x 4] + 13.76}] $r
+}
+
+for {set r 1} {$r <= 3} {incr r} {
+    for {set j 1} {$j <= 3} {incr j} {
+        set n $unit_at($r,$j)
+        pair $n $r $j vbp vbc [expr {$n == 5 ? "one" : "eight"}]
     }
 }
 

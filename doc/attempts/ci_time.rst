@@ -1,7 +1,7 @@
 CI time attempts
 ================
 
-The aim is a spec check of signoff/spot_sigma.toml, with the extracted core, within 45 minutes on 8 cores. The clean-clone run of commit 9ad6b4f took 3842 s (64 minutes) for about 474 CPU-minutes of ngspice, so even a perfect packing of its runs on 8 cores would take 59 minutes. The aim is not met. The three attempts below are each on the whole-circuit decks (benches/mean192.sp, benches/function.sp, benches/monitor.sp), run with ``signoff sim`` in ngspice 45.
+The specification aims at a CI of 30 minutes. The spec check of signoff/spot_sigma.toml, with the extracted core, is to finish within 30 minutes on 8 cores, with no single run longer than 20 minutes. The clean-clone run of commit 9ad6b4f took 3842 s (64 minutes) for about 474 CPU-minutes of ngspice, and that of 7a9367f took 4684 s (78 minutes) once the model, trim, logic and flow were added. Attempts A1 to A3 below were made against an earlier aim of 45 minutes, and A4 to A6 on the cause of the cost of a whole-circuit cycle. Every run is ngspice 45 on the extracted core, through ``signoff sim`` or on the netlist that it writes.
 
 Where the time goes
 -------------------
@@ -49,7 +49,32 @@ Attempts
      - Fewer cycles where a row allows it
      - The monitor reading went from 128 to 64 cycles (about 58 CPU-minutes saved). The three functional decks stop 2 µs after their last counted bit instead of 6 µs (237, 109 and 301 µs), about 7 CPU-minutes. The 32 settle cycles stay: the select-change run (``make select_change``) shows agreement within one count at 32 cycles, and no shorter settle was run. A 2 ns maximum step, tried for the power-up cases, cost 26 % more time on the 45 µs mean192 run (313 s against 248 s). cshunt (1 fF on every node) and the Sparse solver in place of KLU were tried on the power-up cases and did not change their stops.
 
+Attempts on the cause
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - No.
+     - Change
+     - Result
+   * - A4
+     - Locate the stops at trtol 7
+     - A 40 µs copy of the function deck at typical with xtrtol=7 and a 5 ns maximum step, every node saved, stopped at 8.019 µs. In its last accepted points busy2 falls from 1.98 to 1.65 V and clear2 rises from 0.10 to 0.31 V in one step, while p1eb, p1 and p1e are still at their rails and the steps have grown from 1.3 to 1.95 ns. After the stop every device reads NaN. itl4 of 10 or 100 gives the same run, since ngspice 45 takes at least 100 iterations a step (1313 at the last point, 13 shortened retries of 101). With bench controls in place of the sequencer (no XSPICE device, so trtol 7) the macro stopped at 11.03 µs, and the stops remained as blocks were removed: 6.52 µs without the core, 16.03 µs without the core and multiplexer, 10.02 µs for the clock generator, level shifters, integrator and comparator on ideal bias, 18.52 µs with a feedback source in place of the comparator, and 10.02 and 11.02 µs (5 and 10 ns maximum steps) with every switch of the integrator removed as well. The clock generator with its level shifters and 50 fF phase loads stopped in 5 of 16 runs of 60 µs (maximum steps 2.5 to 25 ns), and with ideal clk_h and en_h in 1 of 16. Over 24 runs of the macro (maximum steps 2.5 to 30 ns, 40 µs) 15 stops fell 18.6 to 20.5 ns after a rising edge (p1 start), 4 at 518 to 519 ns (p2 start), 3 at 25.5 to 26.3 ns (cmp and the StrongARM) and one in the supply ramp. The clock generator with Berkeley level-1 MOSFETs in place of the kit's PSP103 ran 16 of 16 at trtol 7. The cause is a Newton step that fails where a cascade or a regeneration begins after a quiet stretch: PSP103 has no voltage limiting, and ngspice begins the shortened retries of an OSDI device from the failed iterate, so none of them recovers. The design notes have the mechanism.
+   * - A5
+     - Circuit changes at those events
+     - 30 fF on each of the four sharpening nodes of the clock generator (clear1, clear2, late1_b, late2_b) ran the generator 16 of 16 at trtol 7, but the macro stopped in 6 of 24 runs, 5 of them at the comparator decision (28.5 ns). 10 fF stopped the generator in 9 of 16 runs and 5 fF in 1 of 16. Schmitt triggers in place of the four sharpening inverters stopped in 16 of 16 runs at trtol 7 and in 13 of 16 at trtol 1, and ran 16 of 16 at trtol 7 with level-1 MOSFETs. Rejected: the stops follow the step sequence, not a node that leaves its range, and a load chosen for the step control has no reason in the circuit.
+   * - A6
+     - Tolerances and breakpoints at trtol 7
+     - chgtol = 1e-15 ran 22 of 24 macro runs of 40 µs at typical, and both stops fell in the supply ramp. Over the ramp alone (0 to 4.5 µs, 24 maximum steps at each of three corners) 5 of 72 runs stopped, 1 of 72 at trtol 1, none with a breakpoint every 2 ns through the ramp and 2 with one every 5 ns. With chgtol = 1e-15 and the 2 ns ramp breakpoints a 40 µs function run at typical took 232 s of CPU time against 246 s at trtol 1, with the same 34 decisions. Without the sequencer, from 20 to 40 µs, a cycle took 2731 Newton iterations against 3443 at trtol 1. Breakpoints in the 45 ns after each clock edge instead of chgtol did not hold: every 2 ns a run stopped at the comparator decision on a 0.5 ns step, and every 1 ns 7 of 8 runs at three corners ran, at 2463 iterations a cycle. trtol 14 with chgtol = 5e-16 stopped in 6 of 24 runs. Rejected: the one set that holds takes back nearly all that trtol 7 saves.
+
+Cuts
+----
+
+The dummy ring of the drawn core is 8 long devices in place of 16 pairs (32 devices) (design notes), which took a 40 µs function run at typical from 266 s to 246 s of CPU time with the same 34 decisions. The offset bench takes a 5 ns maximum step in place of 1 ns, which gave the same mean ± 3σ of 20 samples to 0.001 mV (design notes) and took a run at typical from 115 s to 76 s.
+
 What stands
 -----------
 
-Every whole-circuit deck, stress and power-up included, runs gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1. The CPU table in the README gives each bench's time from the clean-clone run. What would bring the spec check within 45 minutes is a cheaper cycle, not fewer cycles: the edge clusters above are set by the truncation error of gear at trtol 1, and each trtol or method that takes fewer points stops the run, as in A1 and A2. The same stops at clock edges with "trouble with npn13g2_nx_vbic" are reported for switched HBT and MOS circuits on this kit (IHP-Open-PDK issue 765, "Convergence issues in transient simulation with switched HBT devices"), where convergence also needed a short time step.
+Every whole-circuit deck, stress and power-up included, runs gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1. What would bring the spec check within 30 minutes is a cycle about half as expensive, and the edge clusters above are set by the truncation error of gear at trtol 1. A larger trtol needs the kit's PSP103 to converge on steps of a nanosecond or more across a cascade, which it does not, or a chgtol that restores the small steps. The same stops at clock edges with "trouble with npn13g2_nx_vbic" are reported for switched HBT and MOS circuits on this kit (IHP-Open-PDK issue 765, "Convergence issues in transient simulation with switched HBT devices"), where convergence also needed a short time step. The CPU table in the README gives each bench's time from the clean-clone run that it names.

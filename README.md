@@ -104,7 +104,7 @@ The comparator offset has a σ of 4.4 mV over 20 mismatch samples at typical. A 
 
 ![sensing core layout](doc/sense_core_layout.png)
 
-The sensing core is drawn by layout/sense_core.tcl from the kit's Magic device generators, with the kit's npn13G2 cell read from sg13g2_pr.gds (`make layout`, about 2 s). The 3-by-3 unit array and its cascodes sit in the middle of a 5-by-5 grid with the 1-unit at the centre and a ring of dummies tied to avdd, and every unit has the same stubs to its wiring tracks. The rsil legs of the two sides are interdigitated and the rppd legs placed side by side, with the two npn13G2 beside each other. signoff/sense_core.toml checks it with the kit's KLayout DRC deck (zero errors), netgen LVS (match) and C-only extraction, and runs the ΔVBE row on the extracted block at every corner. LVS cannot see the placement: a 1-unit moved to a corner of the array still matches, so the common centroid is held by the script alone. The picture is drawn by layout/plot.py (`make plot`).
+The sensing core is drawn by layout/sense_core.tcl from the kit's Magic device generators, with the kit's npn13G2 cell read from sg13g2_pr.gds (`make layout`, about 2 s). The 3-by-3 unit array and its cascodes sit in the middle of a 5-by-5 grid with the 1-unit at the centre and a ring of dummies tied to avdd, and every unit has the same stubs to its wiring tracks. The ring is eight long devices, one for each outer row and one for each end of the inner rows, whose edges lie where dummy pairs would have theirs, because each device with every terminal on avdd still costs its evaluation in every time step of a whole-circuit run (the 32 devices of 16 dummy pairs cost about 8 % of a cycle). The rsil legs of the two sides are interdigitated and the rppd legs placed side by side, with the two npn13G2 beside each other. signoff/sense_core.toml checks it with the kit's KLayout DRC deck (zero errors), netgen LVS (match) and C-only extraction, and runs the ΔVBE row on the extracted block at every corner. LVS cannot see the placement: a 1-unit moved to a corner of the array still matches, so the common centroid is held by the script alone. The picture is drawn by layout/plot.py (`make plot`).
 
 The figures below come from the sense_core configuration in the clean-clone run named under Results, on the extracted layout (the schematic column from `signoff sim signoff/sense_core.toml dvbe --schematic` at each corner and temperature). The unit operating point is that of a replica of one array unit that the bench biases from vbp and the generator's unit drain.
 
@@ -115,7 +115,7 @@ The figures below come from the sense_core configuration in the clean-clone run 
 | unit gm/Id at −40 °C (1/V) | 4.50 | 4.64 | 4.34 |
 | unit Vgs − Vth at −40 °C (mV) | 412 | 398 | 429 |
 
-The drawn core covers 33,958 µm² and adds 875 fF of wiring capacitance, 337 fF of it on vbp. The long units run at a Vgs − Vth of about 0.4 V at −40 °C, which keeps the 1:8 ratio's mismatch at 150 µm² a unit within the ΔVBE budget.
+The drawn core covers 33,958 µm² and adds 872 fF of wiring capacitance, 337 fF of it on vbp. The long units run at a Vgs − Vth of about 0.4 V at −40 °C, which keeps the 1:8 ratio's mismatch at 150 µm² a unit within the ΔVBE budget.
 
 ## Tools
 
