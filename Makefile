@@ -63,10 +63,10 @@ powerup: rtl layout
 
 # datasheet and its curves from a signoff run of spot_sigma, named by RUN
 SPEC ?= spec
-RUNS ?= $(BUILD)/signoff/spot_sigma/spec
+RUN_DIR ?= $(BUILD)/signoff/spot_sigma/spec
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'" >&2; exit 1; }
-	$(PYTHON) -m spotsigma.datasheet $(SPEC) --runs $(RUNS) --run "$(RUN)"
+	$(PYTHON) -m spotsigma.datasheet $(SPEC) --runs $(RUN_DIR) --run "$(RUN)"
 
 pending:
 	@cat signoff/pending

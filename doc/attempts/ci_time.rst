@@ -67,7 +67,7 @@ Attempts on the cause
      - 30 fF on each of the four sharpening nodes of the clock generator (clear1, clear2, late1_b, late2_b) ran the generator 16 of 16 at trtol 7, but the macro stopped in 6 of 24 runs, 5 of them at the comparator decision (28.5 ns). 10 fF stopped the generator in 9 of 16 runs and 5 fF in 1 of 16. Schmitt triggers in place of the four sharpening inverters stopped in 16 of 16 runs at trtol 7 and in 13 of 16 at trtol 1, and ran 16 of 16 at trtol 7 with level-1 MOSFETs. Rejected: the stops follow the step sequence, not a node that leaves its range, and a load chosen for the step control has no reason in the circuit.
    * - A6
      - Tolerances and breakpoints at trtol 7
-     - chgtol = 1e-15 ran 22 of 24 macro runs of 40 µs at typical, and both stops fell in the supply ramp. Over the ramp alone (0 to 4.5 µs, 24 maximum steps at each of three corners) 5 of 72 runs stopped, 1 of 72 at trtol 1, none with a breakpoint every 2 ns through the ramp and 2 with one every 5 ns. With chgtol = 1e-15 and the 2 ns ramp breakpoints a 40 µs function run at typical took 232 s of CPU time against 246 s at trtol 1, with the same 34 decisions. Without the sequencer, from 20 to 40 µs, a cycle took 2731 Newton iterations against 3443 at trtol 1. Breakpoints in the 45 ns after each clock edge instead of chgtol did not hold: every 2 ns a run stopped at the comparator decision on a 0.5 ns step, and every 1 ns 7 of 8 runs at three corners ran, at 2463 iterations a cycle. trtol 14 with chgtol = 5e-16 stopped in 6 of 24 runs. Rejected: the one set that holds takes back nearly all that trtol 7 saves.
+     - chgtol = 1e-15 ran 22 of 24 macro runs of 40 µs at typical, and both stops fell in the supply ramp. Over the ramp alone (0 to 4.5 µs, 24 maximum steps at each of three corners) 5 of 72 runs stopped, 1 of 72 at trtol 1, none with a breakpoint every 2 ns through the ramp and 2 with one every 5 ns. With chgtol = 1e-15 and the 2 ns ramp breakpoints a 40 µs function run at typical took 232 s of CPU time against 246 s at trtol 1, with the same 34 decisions. Without the sequencer, from 20 to 40 µs, a cycle took 2731 Newton iterations against 3443 at trtol 1. Breakpoints in the 45 ns after each clock edge instead of chgtol did not hold: every 2 ns a run stopped at the comparator decision on a 0.5 ns step, and every 1 ns 7 of 8 runs at three corners ran, at 2463 iterations a cycle. trtol 14 with chgtol = 5e-16 stopped in 6 of 24 runs. Without chgtol, trtol 2, 3 and 4 with the 2 ns ramp breakpoints and maximum steps of 5, 10 and 20 ns (nine 40 µs function runs at typical, side by side) stopped in 8 of 9 runs, 19.5 to 20 ns, 25.7 ns and 507 ns after a rising edge, each ending in "Timestep too small" with "trouble with" the generator's npn13G2 (xbias.xq1_0); the one that ran (trtol 3, 10 ns) took 249 s of CPU time against 270 s for trtol 1 in the same batch. Rejected: the one set that holds takes back nearly all that trtol 7 saves.
 
 Cuts
 ----
