@@ -211,8 +211,8 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W7
      - A whole-circuit cycle costs 7 to 11 s of CPU time at trtol 1, and at ngspice's default trtol of 7 every run stops with a timestep error at a phase start, at the comparator decision or in the supply ramp. The 32 dummy PMOS of the drawn core cost 11 % of a cycle.
      - serious
-     - The stops are Newton failures of one step where a cascade or a regeneration starts after a quiet stretch (the two phase starts and the StrongARM), and the kit's PSP103 does not recover from them, because it has no voltage limiting and ngspice restarts an OSDI device from the failed iterate. The same clock generator with level-1 MOSFETs runs at trtol 7, so the circuit is not changed there. trtol 7 holds only with chgtol = 1e-15 and breakpoints through the supply ramp, which take back nearly all that it saves (232 s against 246 s for a 40 µs function run at typical), so every whole-circuit deck keeps trtol 1. The dummy ring is drawn as 8 long devices in place of 32 (about 8 % of a cycle), and the offset bench takes a 5 ns maximum step in place of 1 ns. The 30-minute aim is not met and stays on signoff/pending, with three attempts on the cause in doc/attempts/ci_time.rst.
-     - A 40 µs function run at typical gives the same 34 decisions, one by one, with 32 and with 8 dummies at trtol 1, and at trtol 7 with chgtol = 1e-15. CI wall time and the CPU table in the README.
+     - The stops are Newton failures of one step where a cascade or a regeneration starts after a quiet stretch (the two phase starts and the StrongARM), and the kit's PSP103 does not recover from them, because it has no voltage limiting and ngspice restarts an OSDI device from the failed iterate. The same clock generator with level-1 MOSFETs runs at trtol 7, so the circuit is not changed there. trtol 7 holds only with chgtol = 1e-15 and breakpoints through the supply ramp, which take back nearly all that it saves (232 s against 246 s for a 40 µs function run at typical), and trtol 2, 3 and 4 without chgtol stopped 8 of 9 runs at clock edges, so every whole-circuit deck keeps trtol 1. The dummy ring is drawn as 8 long devices in place of 32 (about 8 % of a cycle), and the offset bench takes a 5 ns maximum step in place of 1 ns. The clean-clone run of e7a0744 took 69 minutes for the spec check and 36 for its longest run against the 30 and 20 aimed for; that item stays on signoff/pending, with three attempts on the cause in doc/attempts/ci_time.rst.
+     - The table below. A 40 µs function run at typical gives the same 34 decisions, one by one, with 32 and with 8 dummies at trtol 1, and at trtol 7 with chgtol = 1e-15. CI wall time and the CPU table in the README.
    * - W8
      - The corner crossings that the specification's ranges allow were run for ptat_gen and sense_core only.
      - moderate
@@ -238,6 +238,74 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
      - minor
      - Not made yet.
      - None.
+
+W7: before and after at typical
+-------------------------------
+
+Before is the drawn core with 16 dummy pairs (32 devices, commit f40a190), after is the ring of 8 long dummies (commit e7a0744); both runs are at typical, trtol 1, on the extracted core, each bench run through ``signoff sim`` at its nominal devices. Every figure is within its resolution: the plain 192-bit mean steps by 2/192 = 0.0104 FS, the triangular reading by one slip of the modulator's idle pattern, 14/4704 = 0.0030 FS, and the 64-cycle monitor code by 0.0037 FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before (32 dummies)
+     - After (8 dummies)
+     - Resolution
+   * - 40 µs function run: decisions that differ, of 34
+     - (reference)
+     - 0
+     - one bit
+   * - mean192 at −0.5 FS: raw error, model gap, agreeing bits
+     - 0, 0, 192
+     - 0, 0, 192
+     - 0.0104 FS
+   * - mean192 at −0.5 FS: triangular reading
+     - −0.497024
+     - −0.5
+     - 0.0030 FS
+   * - mean192 at −0.5 FS: error after the model trim
+     - 0.000600
+     - 0.000600
+     - 0.0104 FS
+   * - mean192 at 0: raw error, triangular reading, model gap
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0.0104 FS
+   * - mean192 at 0: error after the model trim
+     - 0.000007
+     - 0.000007
+     - 0.0104 FS
+   * - mean192 at +0.5 FS: raw error, model gap, agreeing bits
+     - 0, 0, 192
+     - 0, 0, 192
+     - 0.0104 FS
+   * - mean192 at +0.5 FS: triangular reading
+     - 0.5
+     - 0.497024
+     - 0.0030 FS
+   * - mean192 at +0.5 FS: error after the model trim
+     - 0.000586
+     - 0.000586
+     - 0.0104 FS
+   * - Model trim at typical: gain, offset
+     - 0.99882, −0.0069 mV
+     - 0.99882, −0.0069 mV
+     - not a count
+   * - function: chopped reading error
+     - 0.000221 FS
+     - 0.000221 FS
+     - about 0.001 FS
+   * - function: power
+     - 0.225168 mW
+     - 0.225168 mW
+     - not a count
+   * - monitor: nMOS code, nominal devices
+     - 0.24632 FS
+     - 0.24632 FS
+     - 0.0037 FS
+
+The one figure that moved is the triangular reading at ±0.5 FS. At ±0.5 FS the modulator idles in a 1110 (or 0001) pattern, and the triangular window weighs each bit by its place in the window, so a slip of the pattern by one cycle inside the first 96 bits moves the reading by 14/4704 FS while the plain mean stays where it was. Before, the slip fell in the run at −0.5 FS, after it in the run at +0.5 FS; the raw means, the trimmed errors and the model gaps are the same. The mismatch rows moved by more, because the kit draws each device's mismatch in netlist order and the fixed-seed samples are other samples with fewer devices (README, Results).
 
 Cases not run yet
 -----------------

@@ -25,7 +25,9 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit 7a9367f (23 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change the datasheet generator, its tests and documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF FAIL on one planted fault: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults, and signoff/pending). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit e7a0744 (24 December 2026, 8 cores, empty HOME), copied here as signoff wrote it. The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF OPEN on the one planted fault that signoff/pending lists: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
+
+The mismatch rows moved against the run of 7a9367f by more than the change of the drawn core explains: the core now holds 8 dummy devices in place of 32, and the kit draws each device's mismatch with agauss in netlist order from the sample's seed, so each fixed-seed sample gives other numbers to the devices drawn after the removed ones, and the samples are other samples. The ΔVBE 3σ went from 0.409 to 0.374 % and the monitor code's σ over 8 samples from 0.0057 to 0.0027 FS (the 8 codes fall on 3 steps of the 64-cycle reading, 0.2426 to 0.2500 FS); the nominal rows held to their resolution (design review, W7).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,21 +36,21 @@ The table is spec/table.md of one run of .ci/run on a clean clone of commit 7a93
 | Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000221 | FS | typical | 0.000221 | 0.000221 | met on the schematic |
 | Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22517 | mW | typical | 0.22517 | 0.22517 | met on the schematic |
-| Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1926 | mV | typical, 3sigma of 20 samples | -6.1926 | 5.0428 | met on the schematic |
+| Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1934 | mV | typical, 3sigma of 20 samples | -6.1934 | 5.0438 | met on the schematic |
 | Offset left after the ramp trim (model) | at most 0.3 | 0.00121 | mV | slow_cold | 0.00038 | 0.00121 | met on the schematic |
-| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27093 | % | fast_hot temp=125 | -0.1472 | 0.27093 | met on the schematic |
-| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.40914 | % | typical temp=125, 3sigma of 20 samples | -0.3674 | 0.40914 | met on the schematic |
+| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27093 | % | fast_hot temp=125 | -0.14719 | 0.27093 | met on the schematic |
+| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.37424 | % | typical temp=125, 3sigma of 20 samples | -0.34071 | 0.37424 | met on the schematic |
 | OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 87.581 | dB | slow_cold | 87.581 | 89.19 | met on the schematic |
 | Differential loop phase margin in the integrating phase | at least 60 | 86.115 | deg | fast_hot | 86.115 | 87.661 | met on the schematic |
 | Common-mode feedback loop phase margin in the integrating phase | at least 60 | 88.232 | deg | fast_hot | 88.232 | 90.212 | met on the schematic |
-| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.892 | us | fast_hot | 3.7848 | 21.892 | met on the schematic |
+| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.892 | us | fast_hot | 3.7846 | 21.892 | met on the schematic |
 | Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82686 | V | slow_cold | 0.63846 | 0.82686 | met on the schematic |
-| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72658 | V | slow_cold | 0.63661 | 0.72658 | met on the schematic |
+| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72966 | V | slow_cold | 0.63967 | 0.72966 | met on the schematic |
 | Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 | -0.6176 | C | slow_cold | -0.6176 | 0.3044 | met on the schematic |
 | Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.6176 | C | slow_cold | -0.6176 | 0.3044 | met on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.27941 | FS | slow_cold temp=27 | 0.27941 | 0.27941 | measured on the schematic (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.22059 | FS | fast_hot temp=27 | 0.22059 | 0.22059 | measured on the schematic (stretch) |
-| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0057082 | FS | typical, sigma of 8 samples | 0.0057082 | 0.0057082 | measured on the schematic (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.21691 | FS | fast_hot temp=27 | 0.21691 | 0.21691 | measured on the schematic (stretch) |
+| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0027353 | FS | typical, sigma of 8 samples | 0.0027353 | 0.0027353 | measured on the schematic (stretch) |
 | Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 | 0.8177 |  | typical | 0.8177 | 0.8177 | met |
 | Trim on the reference model: gain error | at most 1 | 0.0062 | % | typical | 0.0062 | 0.0062 | met |
 | Trim on the reference model: leak error | at most 0.02 | 0.001284 |  | typical | 0.001284 | 0.001284 | met |
@@ -160,26 +162,26 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-Wall time of each run in the clean-clone run named under Results, from its first file to its last, with up to eight runs side by side on 8 cores. Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The spec check of spot_sigma took 4684 s (78 minutes). The command benches (mean192, tempsense, trim, model) include their block runs and model runs.
+Wall time of each run in the clean-clone run named under Results, from its first file to its last, with up to eight runs side by side on 8 cores (read from the run folders' file times). Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The whole of .ci/run took 4522 s (75 minutes), of which the spec check of spot_sigma took 4132 s (69 minutes) and its planted faults 357 s. The command benches (mean192, tempsense, trim) include their block runs and model runs. The last column is the whole-circuit transistor run alone (its deck to its log) over its length in 1 µs clock cycles (mean192 237, function 301, monitor 109, stress 119), from the least to the greatest over the bench's runs.
 
-| Bench | Runs | Longest run (min) | Sum (min) |
-|---|---|---|---|
-| mean192 | 9 | 34.1 | 283.1 |
-| monitor | 10 | 15.0 | 143.3 |
-| stress | 3 | 15.2 | 44.2 |
-| function | 1 | 43.9 | 43.9 |
-| offset | 20 | 2.4 | 43.8 |
-| tempsense | 3 | 7.7 | 22.7 |
-| flow | 1 | 8.1 | 8.1 |
-| trim | 3 | 1.4 | 4.1 |
-| dvbe | 69 | 0.1 | 4.0 |
-| logic | 1 | 0.7 | 0.7 |
-| startup | 3 | 0.2 | 0.5 |
-| ota | 3 | 0.0 | 0.1 |
-| trim_reference | 1 | 0.0 | 0.0 |
-| logic_reset | 1 | 0.0 | 0.0 |
+| Bench | Runs | Longest run (min) | Sum (min) | CPU s a cycle |
+|---|---|---|---|---|
+| mean192 | 9 | 33.1 | 276.9 | 6.7 to 8.1 |
+| monitor | 10 | 13.3 | 121.7 | 6.2 to 7.3 |
+| function | 1 | 35.7 | 35.7 | 7.1 |
+| stress | 3 | 12.1 | 35.2 | 5.8 to 6.1 |
+| offset | 20 | 1.6 | 27.0 | |
+| tempsense | 3 | 6.2 | 18.4 | |
+| flow | 1 | 7.1 | 7.1 | |
+| trim | 3 | 1.1 | 3.4 | |
+| dvbe | 69 | 0.1 | 3.0 | |
+| logic | 1 | 0.6 | 0.6 | |
+| startup | 3 | 0.1 | 0.4 | |
+| ota | 3 | 0.0 | 0.1 | |
+| trim_reference | 1 | 0.0 | 0.0 | |
+| logic_reset | 1 | 0.0 | 0.0 | |
 
-One whole-macro clock cycle costs 6 to 7 s of CPU time with gear at reltol=1e-3, which sets the nine 192-bit runs, the monitor runs and the function run. ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, six times faster, and trapezoidal integration, a fifth faster, both stopped runs at switching events and were rejected (doc/attempts/ci_time.rst).
+The runs add up to 530 minutes, so on 8 cores the spec check cannot end before 66 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 6 to 8 s of CPU time, and it is not met (signoff/pending). The spec check took 552 s less than in the run of 7a9367f (4684 s). Two changes stand behind that: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 against 27.0 minutes summed over its 20 runs). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
 
 ## Planted faults
 
@@ -196,8 +198,8 @@ fault_circuit_model does not pass: signoff needs its row to go from pass to fail
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists two open items. The spec check takes longer than the 45 minutes aimed for on 8 cores (doc/attempts/ci_time.rst records three attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
+Every part of the specification is built. signoff/pending lists three open items. The spec check takes 69 minutes on 8 cores, and its longest run 36 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). fault_circuit_model stops a block run instead of moving its row (Planted faults). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
-The nMOS process monitor is a 6/2 µm device since the run of commit b060374; block runs of its voltage (doc/attempts/monitor_separation.rst) put the corners about 10 of its 3σ apart against 5.1 with the 1/2 µm device, but that clean-clone run read 3.44 on the modulator's code: the 64-cycle code steps by 0.0037 FS and carries the modulator's own offset, which the block runs leave out.
+The nMOS process monitor is a 6/2 µm device since the run of commit b060374; block runs of its voltage (doc/attempts/monitor_separation.rst) put the corners about 10 of its 3σ apart against 5.1 with the 1/2 µm device, but that clean-clone run read 3.44 on the modulator's code: the 64-cycle code steps by 0.0037 FS and carries the modulator's own offset, which the block runs leave out. The run of e7a0744 read 7.62 with other mismatch samples (Results): its 8 codes fall on 3 steps against 4 before, so the figure rests on a σ of a few steps of the reading.
