@@ -23,8 +23,14 @@ proc device {kind args} {
 
 set pmos_unit [device sg13_hv_pmos w 6 l 25 nf 1 botc 0]
 set pmos_cascode [device sg13_hv_pmos w 6 l 2 nf 1 botc 0]
-set pmos_dummy_row [device sg13_hv_pmos w 6 l 159.52 nf 1 botc 0]
-set pmos_dummy_end [device sg13_hv_pmos w 6 l 29.52 nf 1 botc 0]
+# The dummy ring stands where dummy pairs would: a pair's poly runs from 1 um left of its
+# column's x (the cascode, l 2, centred there) to 28.52 um right of it (the unit, l 25,
+# centred 16.02 um right), and the ring's top and bottom rows span five columns.
+set column_pitch 32.5
+set pair_length 29.52
+set row_length [expr {4 * $column_pitch + $pair_length}]
+set pmos_dummy_row [device sg13_hv_pmos w 6 l $row_length nf 1 botc 0]
+set pmos_dummy_end [device sg13_hv_pmos w 6 l $pair_length nf 1 botc 0]
 set pmos_limiter [device sg13_hv_pmos w 1 l 10 nf 1 botc 0]
 set nmos_switch [device sg13_hv_nmos w 2 l 0.5 nf 1 botc 0]
 set nmos_off [device sg13_hv_nmos w 0.45 l 0.5 nf 1 botc 0]
@@ -127,7 +133,6 @@ foreach net $spines {
 # track differs. Rows 0 and 4 and columns 0 and 4 are a ring of dummies tied to avdd.
 set row_y0 96.0
 set row_pitch 15.0
-set column_pitch 32.5
 proc column_x {j} { expr {32.0 + $j * $::column_pitch} }
 proc row_y {r} { expr {$::row_y0 + $r * $::row_pitch} }
 
@@ -184,13 +189,13 @@ proc dummy {tag cell x r} {
     hookpin md$tag D d$r avdd
     hookpin md$tag S d$r avdd
 }
-# a pair's gates span column_x - 1 to column_x + 28.52
+# each device is placed by its gate centre, half its length right of the pair's poly edge
 foreach r {0 4} {
-    dummy row$r $pmos_dummy_row [expr {[column_x 0] + 78.76}] $r
+    dummy row$r $pmos_dummy_row [expr {[column_x 0] - 1 + $row_length / 2}] $r
 }
 for {set r 1} {$r <= 3} {incr r} {
-    dummy left$r $pmos_dummy_end [expr {[column_x 0] + 13.76}] $r
-    dummy right$r $pmos_dummy_end [expr {[column_x 4] + 13.76}] $r
+    dummy left$r $pmos_dummy_end [expr {[column_x 0] - 1 + $pair_length / 2}] $r
+    dummy right$r $pmos_dummy_end [expr {[column_x 4] - 1 + $pair_length / 2}] $r
 }
 
 for {set r 1} {$r <= 3} {incr r} {
