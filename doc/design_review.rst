@@ -211,7 +211,7 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W7
      - A whole-circuit cycle costs 7 to 11 s of CPU time at trtol 1, and at ngspice's default trtol of 7 every run stops with a timestep error at a phase start, at the comparator decision or in the supply ramp. The 32 dummy PMOS of the drawn core cost 11 % of a cycle.
      - serious
-     - The stops are Newton failures of one step where a cascade or a regeneration starts after a quiet stretch (the two phase starts and the StrongARM), and the kit's PSP103 does not recover from them, because it has no voltage limiting and ngspice restarts an OSDI device from the failed iterate. The same clock generator with level-1 MOSFETs runs at trtol 7, so the circuit is not changed there. trtol 7 holds only with chgtol = 1e-15 and breakpoints through the supply ramp, which take back nearly all that it saves (232 s against 246 s for a 40 µs function run at typical), and trtol 2, 3 and 4 without chgtol stopped 8 of 9 runs at clock edges, so every whole-circuit deck keeps trtol 1. The dummy ring is drawn as 8 long devices in place of 32 (about 8 % of a cycle), and the offset bench takes a 5 ns maximum step in place of 1 ns. The clean-clone run of ded1646 took 58 minutes for the spec check and 30 for its longest run against the 30 and 20 aimed for (69 and 36 in the run of e7a0744 from the same sources); that item stays on signoff/pending, with three attempts on the cause in doc/attempts/ci_time.rst.
+     - The stops are Newton failures of one step where a cascade or a regeneration starts after a quiet stretch (the two phase starts and the StrongARM), and the kit's PSP103 does not recover from them, because it has no voltage limiting and ngspice restarts an OSDI device from the failed iterate. The same clock generator with level-1 MOSFETs runs at trtol 7, so the circuit is not changed there. trtol 7 holds only with chgtol = 1e-15 and breakpoints through the supply ramp, which take back nearly all that it saves (232 s against 246 s for a 40 µs function run at typical), and trtol 2, 3 and 4 without chgtol stopped 8 of 9 runs at clock edges, so every whole-circuit deck keeps trtol 1. The dummy ring is drawn as 8 long devices in place of 32 (about 8 % of a cycle), and the offset bench takes a 5 ns maximum step in place of 1 ns. The clean-clone run of ded1646 took 58 minutes for the spec check and 30 for its longest run against the 30 and 20 aimed for (69 and 36 in the run of e7a0744, 83 and 42 in that of 2acb1a0, from the same decks); that item stays on signoff/pending, with three attempts on the cause in doc/attempts/ci_time.rst.
      - The table below. A 40 µs function run at typical gives the same 34 decisions, one by one, with 32 and with 8 dummies at trtol 1, and at trtol 7 with chgtol = 1e-15. CI wall time and the CPU table in the README.
    * - W8
      - The corner crossings that the specification's ranges allow were run for ptat_gen and sense_core only.

@@ -1,7 +1,7 @@
 CI time attempts
 ================
 
-The specification aims at a CI of 30 minutes. The spec check of signoff/spot_sigma.toml, with the extracted core, is to finish within 30 minutes on 8 cores, with no single run longer than 20 minutes. The clean-clone run of commit 9ad6b4f took 3842 s (64 minutes) for about 474 CPU-minutes of ngspice, and that of 7a9367f took 4684 s (78 minutes) once the model, trim, logic and flow were added. After the cuts below, the run of e7a0744 took 4132 s (69 minutes), its longest run 36 minutes, and that of ded1646, from the same sources but for documents, 3469 s (58 minutes), its longest run 30 minutes. Attempts A1 to A3 below were made against an earlier aim of 45 minutes, and A4 to A6 on the cause of the cost of a whole-circuit cycle. Every run is ngspice 45 on the extracted core, through ``signoff sim`` or on the netlist that it writes.
+The specification aims at a CI of 30 minutes. The spec check of signoff/spot_sigma.toml, with the extracted core, is to finish within 30 minutes on 8 cores, with no single run longer than 20 minutes. The clean-clone run of commit 9ad6b4f took 3842 s (64 minutes) for about 474 CPU-minutes of ngspice, and that of 7a9367f took 4684 s (78 minutes) once the model, trim, logic and flow were added. After the cuts below, the run of e7a0744 took 4132 s (69 minutes), its longest run 36 minutes, that of ded1646, from the same sources but for documents, 3469 s (58 minutes), its longest run 30 minutes, and that of 2acb1a0, with the same GDS, 4986 s (83 minutes), its longest run 42 minutes. Attempts A1 to A3 below were made against an earlier aim of 45 minutes, and A4 to A6 on the cause of the cost of a whole-circuit cycle. Every run is ngspice 45 on the extracted core, through ``signoff sim`` or on the netlist that it writes.
 
 Where the time goes
 -------------------
@@ -77,4 +77,4 @@ The dummy ring of the drawn core is 8 long devices in place of 16 pairs (32 devi
 What stands
 -----------
 
-Every whole-circuit deck, stress and power-up included, runs gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1. In the clean-clone run of ded1646 the spec check took 3469 s (58 minutes) against the 30 aimed for, and its longest run, the 301-cycle function run, 30 minutes against 20. Its runs add up to 442 CPU-minutes, so on 8 cores it cannot end before 55 minutes whatever their order; a whole-macro cycle costs 4.5 to 6.4 s of CPU time (README, Simulation cost). The run of e7a0744, from the same sources, took 4132 s, its runs 530 CPU-minutes. What would bring the spec check within 30 minutes is a cycle about half as expensive, and the edge clusters above are set by the truncation error of gear at trtol 1. A larger trtol needs the kit's PSP103 to converge on steps of a nanosecond or more across a cascade, which it does not, or a chgtol that restores the small steps. The same stops at clock edges with "trouble with npn13g2_nx_vbic" are reported for switched HBT and MOS circuits on this kit (IHP-Open-PDK issue 765, "Convergence issues in transient simulation with switched HBT devices"), where convergence also needed a short time step. The item stays on signoff/pending with these figures.
+Every whole-circuit deck, stress and power-up included, runs gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1. In the clean-clone run of ded1646 the spec check took 3469 s (58 minutes) against the 30 aimed for, and its longest run, the 301-cycle function run, 30 minutes against 20. Its runs add up to 442 CPU-minutes, so on 8 cores it cannot end before 55 minutes whatever their order; a whole-macro cycle costs 4.5 to 6.4 s of CPU time (README, Simulation cost). The runs of e7a0744 and 2acb1a0, of the same decks and with the same figures, took 4132 s and 4986 s, their runs 530 and 636 CPU-minutes. What would bring the spec check within 30 minutes is a cycle about half as expensive, and the edge clusters above are set by the truncation error of gear at trtol 1. A larger trtol needs the kit's PSP103 to converge on steps of a nanosecond or more across a cascade, which it does not, or a chgtol that restores the small steps. The same stops at clock edges with "trouble with npn13g2_nx_vbic" are reported for switched HBT and MOS circuits on this kit (IHP-Open-PDK issue 765, "Convergence issues in transient simulation with switched HBT devices"), where convergence also needed a short time step. The item stays on signoff/pending with these figures.

@@ -25,7 +25,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit ded1646 (24 December 2026, 8 cores, empty HOME), copied here as signoff wrote it; the clean-clone run of e7a0744, whose sources differ from it in documents only, gave the same table. The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF OPEN on the one planted fault that signoff/pending lists: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit ded1646 (24 December 2026, 8 cores, empty HOME), copied here as signoff wrote it; the clean-clone run of e7a0744, whose sources differ from it in documents only, gave the same table, and so did that of 2acb1a0 (24 December 2026), which writes two lengths of the layout script as expressions and gives the same GDS on every layer (a KLayout XOR of the two layouts). The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF OPEN on the one planted fault that signoff/pending lists: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
 
 The mismatch rows moved against the run of 7a9367f by more than the change of the drawn core explains: the core now holds 8 dummy devices in place of 32, and the kit draws each device's mismatch with agauss in netlist order from the sample's seed, so each fixed-seed sample gives other numbers to the devices drawn after the removed ones, and the samples are other samples. The ΔVBE 3σ went from 0.409 to 0.374 % and the monitor code's σ over 8 samples from 0.0057 to 0.0027 FS (the 8 codes fall on 3 steps of the 64-cycle reading, 0.2426 to 0.2500 FS); the nominal rows held to their resolution (design review, W7).
 
@@ -181,7 +181,7 @@ Wall time of each run in the clean-clone run named under Results, from its first
 | trim_reference | 1 | 0.0 | 0.0 | |
 | logic_reset | 1 | 0.0 | 0.0 | |
 
-The runs add up to 442 minutes, so on 8 cores the spec check cannot end before 55 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 4.5 to 6.4 s of CPU time, and it is not met (signoff/pending). The clean-clone run of e7a0744, from the same sources but for documents, took 4132 s for the spec check, and its runs added up to 530 minutes against 442, a fifth more (mean192's longest run 33.1 against 26.2 minutes, the function run 35.7 against 30.4, the monitor runs 121.7 against 108.2 summed); the cause of that spread between two runs of the same decks on this machine was not found, so the table gives one run's figures and not a bound. The run of 7a9367f took 4684 s. Two changes stand between them: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 here). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
+The runs add up to 442 minutes, so on 8 cores the spec check cannot end before 55 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 4.5 to 6.4 s of CPU time, and it is not met (signoff/pending). The same decks took longer in the other two clean-clone runs: e7a0744 took 4132 s for the spec check with runs of 530 minutes (mean192's longest 33.1 minutes, the function run 35.7), and 2acb1a0 4986 s with runs of 636 minutes (mean192's longest 41.1 minutes, the function run 41.5, 8.3 to 10.1 s a cycle), and its whole .ci/run 5307 s. Their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found, and the table gives the fastest run's figures, not a bound. The run of 7a9367f took 4684 s. Two changes stand between them: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 here). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
 
 ## Planted faults
 
@@ -198,7 +198,7 @@ fault_circuit_model does not pass: signoff needs its row to go from pass to fail
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists three open items. The spec check takes 58 minutes on 8 cores, and its longest run 30 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). fault_circuit_model stops a block run instead of moving its row (Planted faults). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
+Every part of the specification is built. signoff/pending lists three open items. The spec check takes 58 to 83 minutes on 8 cores over three clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). fault_circuit_model stops a block run instead of moving its row (Planted faults). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
