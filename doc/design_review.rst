@@ -181,7 +181,7 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W1
      - A ramp that starts at another sub-step phase against the clock leaves v0 outside its bound in 6 of 40 captures (up to 2.6 times the bound), because each pass's v0 lies on a one-step grid and the rising and falling lags do not cancel to half a step.
      - serious
-     - Not made yet.
+     - Not made yet. Three estimators were compared over ten phases and three starting states on five parameter sets (doc/attempts/trim_v0.rst). A trend of the count at both ends of each pass held every set within 0.88 of the bound in that model sweep, and restarts at 16 successive offsets did not (1.195). The trend is not built in the engine yet.
      - trim_reference_v0 judges one phase.
    * - W2
      - Garbled captures (v2 late by 100 steps, 0.1 % bit flips, a 10-bit slip) are accepted away from the reference parameters, and the lag allowance grows to 176 steps as p rises.
