@@ -13,6 +13,10 @@ FAILURE = re.compile(r"(?i)^\s*(error\b|fatal\b)|timestep too small|simulation\(
                      r"no such vector|doanalyses:")
 
 
+# ngspice lower-cases a d_cosim model line, paths included
+PROGRAM = re.compile(r'(sim_args=\[\s*")([^"]+\.vvp)(")')
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -56,13 +60,30 @@ def figures(log_text):
     return values
 
 
+def link_programs(deck_text, folder):
+    """Each co-simulated program linked into the run folder under a lower-case name."""
+    folder = Path(folder)
+
+    def relink(match):
+        target = Path(match[2])
+        if not target.is_file():
+            raise SpiceError(f"missing {target}")
+        link = folder / target.name.lower()
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target.resolve())
+        return f"{match[1]}./{link.name}{match[3]}"
+
+    return PROGRAM.sub(relink, deck_text)
+
+
 def run(deck_text, folder, name):
     """Runs one deck in folder and returns the figures that its log prints."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(deck_text)
+    deck.write_text(link_programs(deck_text, folder))
     # included benches name their files from $ROOT, which ngspice reads from the environment
     environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
