@@ -202,6 +202,9 @@ Whole-circuit simulation
    * - At ngspice's default trtol of 7 every whole-circuit run stopped with "timestep too small" within 20 cycles. Of 24 runs of the macro at typical with bench controls and maximum steps of 2.5 to 30 ns, 15 stopped 18.6 to 20.5 ns after a rising clock edge, 4 at 518 to 519 ns, 3 at 25.5 to 26.3 ns and one in the supply ramp.
      - Each stop is one time step that does not converge where a switching cascade or a regeneration begins after a quiet stretch. At the p1 start busy2 drags clear2 through its threshold and the start NAND fires p1eb, p1e and p1. The p2 start is the same, and at 25 ns cmp starts the StrongARM. The step has grown to 1.3 to 2.3 ns by then, because the nodes that lead each cascade carry less charge than chgtol (10 fC), which the truncation-error control does not see. The kit's PSP103 has no voltage limiting, and ngspice begins the shortened retries of an OSDI device from the failed iterate instead of a prediction, so every retry fails and the solution turns NaN. The clock generator alone, with ideal clk_h and en_h and 50 fF phase loads, stopped in 1 of 16 runs, and with its level shifters in 5 of 16. The same generator with Berkeley level-1 MOSFETs, which limit each Newton step and predict the retry, ran 16 of 16, and so did a version with Schmitt triggers in place of the four sharpening inverters, which with the kit's PSP103 stopped in 16 of 16 runs at trtol 7 and 13 of 16 at trtol 1.
      - None in the circuit, since the same topology converges with limited models. chgtol = 1e-15 lets the control see those nodes. trtol 7 then ran 22 of 24 whole-macro runs, and both stops fell in the supply ramp, which a breakpoint every 2 ns through the ramp cleared in 72 of 72 runs at three corners. With both, a 40 µs function run at typical gave the same 34 decisions in 232 s of CPU time, against 246 s at trtol 1, so the extra steps take back nearly all that trtol 7 saves, and the whole-circuit decks keep trtol 1. 30 fF on each of the four sharpening nodes cleared the phase starts but not the comparator decision (6 of 24 runs stopped), and 10 fF made the stops more frequent (9 of 16 in the generator alone). doc/attempts/ci_time.rst has the runs.
+   * - In a clean clone at a path with capitals (/tmp/ci_cloneF), all nine mean192 runs gave no figure: "cosim_ctrl.vvp: Unable to open input file", with the path printed in lower case, and the logic never answered. The function and monitor decks in the same run converged.
+     - ngspice lower-cases a d_cosim model line, the program path included. signoff links the program of a deck bench into its run folder, and mean192 composes its own deck with the full path.
+     - spotsigma/spice.py links each co-simulated program into the run folder under a lower-case name and names it from there (tests/test_spice.py). `signoff sim signoff/spot_sigma.toml mean192 --corner typical` in a clone at /tmp/Fix_Clone then gave all three inputs their figures (mean192_error 0.0006 FS at most, model_gap_fs 0). The other corners and the whole of .ci/run were not run on the fix.
 
 Model, trim and temperature
 ---------------------------

@@ -25,7 +25,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit ded1646 (24 December 2026, 8 cores, empty HOME), copied here as signoff wrote it; the clean-clone run of e7a0744, whose sources differ from it in documents only, gave the same table, and so did that of 2acb1a0 (24 December 2026), which writes two lengths of the layout script as expressions and gives the same GDS on every layer (a KLayout XOR of the two layouts). The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF OPEN on the one planted fault that signoff/pending lists: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit ded1646 (24 December 2026, 8 cores, empty HOME), copied here as signoff wrote it; the clean-clone run of e7a0744, whose sources differ from it in documents only, gave the same table, and so did that of 2acb1a0 (24 December 2026), which writes two lengths of the layout script as expressions and gives the same GDS on every layer (a KLayout XOR of the two layouts). The later commits change documents and signoff/pending, and one of them (dcd724d) links the co-simulated program of a command bench into its run folder under a lower-case name. The clean-clone run of d5b43f3, in a folder whose path holds a capital, ended in SIGNOFF FAIL for signoff/spot_sigma.toml because ngspice lower-cases the d_cosim line, so all nine mean192 runs gave no figure (design notes, whole-circuit simulation); the other 22 rows held and the sense_core configuration passed. After the fix, mean192 gave its three rows at typical in a clone at such a path, and the whole of .ci/run has not been run on it. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF OPEN on the one planted fault that signoff/pending lists: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
 
 The mismatch rows moved against the run of 7a9367f by more than the change of the drawn core explains: the core now holds 8 dummy devices in place of 32, and the kit draws each device's mismatch with agauss in netlist order from the sample's seed, so each fixed-seed sample gives other numbers to the devices drawn after the removed ones, and the samples are other samples. The ΔVBE 3σ went from 0.409 to 0.374 % and the monitor code's σ over 8 samples from 0.0057 to 0.0027 FS (the 8 codes fall on 3 steps of the 64-cycle reading, 0.2426 to 0.2500 FS); the nominal rows held to their resolution (design review, W7).
 
