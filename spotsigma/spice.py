@@ -69,8 +69,7 @@ def link_programs(deck_text, folder):
         if not target.is_file():
             raise SpiceError(f"missing {target}")
         link = folder / target.name.lower()
-        if link.is_symlink() or link.exists():
-            link.unlink()
+        link.unlink(missing_ok=True)
         link.symlink_to(target.resolve())
         return f"{match[1]}./{link.name}{match[3]}"
 

@@ -3,15 +3,15 @@
 Writes the table of doc/attempts/trim_v0.rst. The modulator is the leaky integrator and
 threshold quantizer of model/spot_sigma_model.sv and the count is that of the engine, both
 written again here in numpy, so the figures are of the model and not of the RTL.
+Run from the project's root as PYTHONPATH=. python3 doc/attempts/trim_v0_sweep.py.
 """
 
 import numpy as np
 
-LENGTH = 2 ** 17
+from spotsigma.trim import ARM_COUNT as ARM, RAMP_LENGTH as LENGTH, START_LEVEL_V as START, model_offset
+
 PEAK = 0.9
 STEP = 2 * PEAK / LENGTH
-START = 0.8
-ARM = 64
 PHASES = np.arange(10) / 10
 STATES = (0.0, 0.3, -0.4)
 
@@ -35,11 +35,6 @@ def bitstream(params, phase, state):
         bits[i] = high
         u = p * u + g * (x - (a if high else b))
     return bits, ramp
-
-
-def true_offset(params):
-    p, g, t, a, b = params
-    return (1 - p) * t / g + (a + b) / 2
 
 
 def passes(bits, ramp):
@@ -99,7 +94,7 @@ def main():
                 bits, ramp = bitstream(params, phase, state)
                 for label, estimator in estimators:
                     v0 = np.mean([estimator(*found) for found in passes(bits, ramp)])
-                    worst[label] = max(worst[label], abs(v0 - true_offset(params)) / (STEP / 2))
+                    worst[label] = max(worst[label], abs(v0 - model_offset(params)) / (STEP / 2))
         print(f"| {name} | " + " | ".join(f"{worst[label]:.3f}" for label, _ in estimators) + " |", flush=True)
 
 
