@@ -198,7 +198,7 @@ fault_circuit_model does not pass: signoff needs its row to go from pass to fail
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists four open items. The spec check takes 58 to 83 minutes on 8 cores over three clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). fault_circuit_model stops a block run instead of moving its row (Planted faults). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V. The trim's v0 is judged on one ramp phase. On ramps at other sub-step phases the first return of the count misses the bound, and the estimator that holds it in a model sweep (doc/attempts/trim_v0.rst) is not built in the engine yet.
+Every part of the specification is built. signoff/pending lists five open items. The spec check takes 58 to 83 minutes on 8 cores over three clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). fault_circuit_model stops a block run instead of moving its row (Planted faults). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V. The trim's v0 is judged on one ramp phase. On ramps at other sub-step phases the first return of the count misses the bound, and the estimator that holds it in a model sweep (doc/attempts/trim_v0.rst) is not built in the engine yet. The specification names cocotb for the tests, and no cocotb test of the engine is built yet.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
