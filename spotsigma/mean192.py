@@ -48,9 +48,31 @@ def trimmed(mean, trim_gain, trim_offset):
     return mean / trim_gain + trim_offset
 
 
+def triangular_reading(bits, half):
+    """Mean of the triangular readings of the two halves, as the logic decimates them."""
+    values = np.asarray(bits)
+    if values.ndim != 1 or values.size != 2 * half:
+        raise Mean192Error(f"{values.size} bits do not make two halves of {half}")
+    return (decimate.triangular_mean(values[:half]) + decimate.triangular_mean(values[half:])) / 2
+
+
+def agreeing(model_bits, transistor_bits):
+    """True where the model decided the bit that the transistors decided."""
+    model = decimate.signed_bits(model_bits)
+    transistors = decimate.signed_bits(transistor_bits)
+    if model.size != transistors.size:
+        raise Mean192Error(f"{model.size} model bits against {transistors.size} transistor bits")
+    return model == transistors
+
+
+def agreeing_fraction(model_bits, transistor_bits):
+    return float(np.mean(agreeing(model_bits, transistor_bits)))
+
+
 def figures(vin_fs, conversion, model_bits, trim_gain, trim_offset):
     mean = conversion.plain_mean
     model_mean = decimate.plain_mean(model_bits)
+    model_triangular = triangular_reading(model_bits, conversion.half)
     return {
         "mean_fs": mean,
         "raw_error_fs": abs(mean - vin_fs),
@@ -61,6 +83,8 @@ def figures(vin_fs, conversion, model_bits, trim_gain, trim_offset):
         "error_fs": abs(trimmed(mean, trim_gain, trim_offset) - vin_fs),
         "model_mean_fs": model_mean,
         "model_gap_fs": abs(model_mean - mean),
+        "model_triangular_fs": model_triangular,
+        "model_triangular_gap_fs": abs(model_triangular - conversion.triangular),
     }
 
 
@@ -92,7 +116,8 @@ def main():
     print(f"trim_gain = {result.m:.6f}")
     print(f"trim_offset_mv = {1e3 * result.v0:.4f}")
     print(f"start_state_v = {u0:.6f}")
-    print(f"bits_agreeing = {int(np.sum(model_bits == transistor_bits))}")
+    print(f"bits_agreeing = {int(np.sum(agreeing(model_bits, transistor_bits)))}")
+    print(f"bits_agreeing_fraction = {agreeing_fraction(model_bits, transistor_bits):.6f}")
     for name, value in figures(vin_fs, conversion, model_bits, result.m, result.v0).items():
         print(f"{name} = {value:.6f}")
 

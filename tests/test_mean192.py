@@ -63,3 +63,83 @@ def test_triangular_error_beside_the_plain_one():
     found = mean192.figures(0.5, conversion(first, second), np.array(first + second), 1.0, 0.0)
     assert found["raw_error_fs"] == pytest.approx(0.0)
     assert found["triangular_error_fs"] == pytest.approx(3504 / 4704 - 0.5, abs=1e-6)
+
+
+def test_identical_bits_give_no_gap_and_full_agreement():
+    first = [1, 0] * 48
+    second = [1, 1, 1, 0] * 24
+    found = mean192.figures(0.5, conversion(first, second), np.array(first + second), 1.0, 0.0)
+    assert found["model_gap_fs"] == 0.0
+    assert found["model_triangular_gap_fs"] == 0.0
+    assert mean192.agreeing_fraction(first + second, first + second) == 1.0
+
+
+def test_flipped_bits_give_the_exact_fraction():
+    bits = np.array([1, 0] * 96)
+    flipped = bits.copy()
+    flipped[[0, 7, 95, 96, 191]] ^= 1
+    assert int(np.sum(mean192.agreeing(flipped, bits))) == 187
+    assert mean192.agreeing_fraction(flipped, bits) == pytest.approx(187 / 192)
+    assert mean192.agreeing_fraction(bits, flipped) == pytest.approx(187 / 192)
+    assert mean192.agreeing_fraction(bits, 1 - bits) == 0.0
+    assert mean192.agreeing_fraction([1, 0, 1, 1], [1, 1, 1, 1]) == 0.75
+
+
+def test_triangular_gap_where_the_plain_means_agree():
+    # both plain means 0.5; transistor triangular (2352 + 1152) / 4704, model (2352 + 0) / 4704
+    first = [1] * 96
+    transistor_second = [0] * 24 + [1] * 48 + [0] * 24
+    model_second = [1, 0] * 48
+    transistors = conversion(first, transistor_second)
+    found = mean192.figures(0.5, transistors, np.array(first + model_second), 1.0, 0.0)
+    assert found["model_gap_fs"] == pytest.approx(0.0)
+    assert found["model_triangular_fs"] == pytest.approx(0.5)
+    assert found["model_triangular_gap_fs"] == pytest.approx(1152 / 4704)
+    assert mean192.agreeing_fraction(first + model_second, first + transistor_second) == 0.75
+
+
+def test_gaps_in_both_orders():
+    # triangular 1 against (1 + 1152 / 2352) / 2, plain 1 against 0.5
+    first = [1] * 96
+    centred = [0] * 24 + [1] * 48 + [0] * 24
+    ones = [1] * 96
+    one = mean192.figures(0.5, conversion(first, centred), np.array(first + ones), 1.0, 0.0)
+    other = mean192.figures(0.5, conversion(first, ones), np.array(first + centred), 1.0, 0.0)
+    for found in (one, other):
+        assert found["model_triangular_gap_fs"] == pytest.approx(1200 / 4704)
+        assert found["model_gap_fs"] == pytest.approx(0.5)
+
+
+def test_triangular_reading_windows_each_half():
+    # a half of ones reads +1 and one of zeros -1, whatever the order
+    assert mean192.triangular_reading([1] * 8 + [0] * 8, 8) == 0.0
+    assert mean192.triangular_reading([1] * 16, 8) == 1.0
+    # a bit at the peak of the first half weighs 4 of 20, at its edge 1 of 20
+    assert mean192.triangular_reading([0, 0, 0, 1] + [0] * 12, 8) == pytest.approx((8 / 20 - 2) / 2)
+    assert mean192.triangular_reading([1] + [0] * 15, 8) == pytest.approx((2 / 20 - 2) / 2)
+
+
+@pytest.mark.parametrize("bits, half", [([1, 0] * 95, 96), ([1, 0] * 97, 96), ([], 96),
+                                        ([1, 0] * 96, 0)])
+def test_triangular_reading_refuses_other_lengths(bits, half):
+    with pytest.raises((mean192.Mean192Error, ValueError)):
+        mean192.triangular_reading(bits, half)
+
+
+def test_model_bits_of_another_length_fail():
+    first = [1, 0] * 48
+    with pytest.raises(mean192.Mean192Error):
+        mean192.figures(0.0, conversion(first, first), np.array(first * 2 + [1]), 1.0, 0.0)
+
+
+@pytest.mark.parametrize("model, transistors", [([1, 0, 1], [1, 0]), ([1, 0], [1, 0, 1])])
+def test_agreement_of_unequal_lengths_fails(model, transistors):
+    with pytest.raises(mean192.Mean192Error):
+        mean192.agreeing_fraction(model, transistors)
+
+
+@pytest.mark.parametrize("model, transistors", [([], []), ([], [1, 0]), ([1, 0], []),
+                                                ([1, 2], [1, 0]), ([[1, 0]], [[1, 0]])])
+def test_agreement_of_empty_or_garbled_bits_fails(model, transistors):
+    with pytest.raises(ValueError):
+        mean192.agreeing_fraction(model, transistors)
