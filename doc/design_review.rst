@@ -181,23 +181,23 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W1
      - A ramp that starts at another sub-step phase against the clock leaves v0 outside its bound in 6 of 40 captures (up to 2.6 times the bound), because each pass's v0 lies on a one-step grid and the rising and falling lags do not cancel to half a step.
      - serious
-     - Not made yet. Three estimators were compared over ten phases and three starting states on five parameter sets (doc/attempts/trim_v0.rst). A trend of the count at both ends of each pass held every set within 0.88 of the bound in that model sweep, and restarts at 16 successive offsets did not (1.195). The trend is not built in the engine yet.
-     - trim_reference_v0 judges one phase.
+     - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, and the trim takes v0 where the trend at the end returns to the level before v1, with no parity grid. The tester runs two ramp pairs half a step apart, and the trim averages the four passes (review of the trend estimator, T1). Through the RTL engine the reference set holds 0.571 of the bound over ten phases and three starting states.
+     - trim_reference_v0 as the worst over 10 phases and 3 states through the RTL engine. tests/test_trim.py sweeps the same on an offset of 41 mV, a gain of 1.2 with a 31 mV offset and a leak of 0.99 through the engine's reference counts (worst 0.604, 0.769 and 0.501).
    * - W2
      - Garbled captures (v2 late by 100 steps, 0.1 % bit flips, a 10-bit slip) are accepted away from the reference parameters, and the lag allowance grows to 176 steps as p rises.
      - moderate
-     - Not made yet.
-     - trim_reference_bad_captures covers the reference parameters.
+     - Each pass is checked on its own: the extreme's plateau (its first and last cycle) is centred within 100 cycles of the midpoint of v1 and v2, the end window straddles v2, and the trend's continuous return lies within 4 cycles of v2. The two ramp pairs must give each pass's v0 within 2 steps. The lag allowance takes p clipped at its ramp floor (at most 160 steps). A refusal names the check and its figures.
+     - trim_reference_bad_captures over 46 garbles: 26 edits of the RTL capture and 5 bitstream garbles (0.1 % flips, a 10-bit slip, swapped passes, a stream cut short, v2 late by 100 steps) on each of four parameter sets. tests/test_trim.py holds each refused.
    * - W3
      - The leak flag does not flag p = 0.99, which costs about 2.5 K at 125 °C.
      - moderate
-     - Not made yet.
-     - None.
+     - The flag is set below 1 − 3.5·sqrt(step) (0.98703 on the 2^17-cycle ramp). In a model sweep over 10 phases and 3 states on three sets of (g, t, a, b), p = 0.99 read at most 0.98670 and p = 0.99999 at least 0.98726. In the model conversion of doc/leak_budget.py a leak of p = 0.995 costs up to 0.54 °C and p = 0.99 up to 2.17 °C (README, Trim).
+     - tests/test_trim.py: the p = 0.99 capture is flagged, the p = 0.999 to 0.99994 captures are not, and every pass of the sweep at p = 0.99 is flagged.
    * - W4
      - A 10 mV offset, a 2 % gain error, p = 0.99, a doubled g or t = 50 mV each keep the plain 192-bit gap at or below 0.0104 FS, so model_agreement cannot see a wrong model.
      - moderate
-     - Not made yet.
-     - None.
+     - mean192 prints the gap of the triangular readings (model_triangular_gap_fs) and the fraction of agreeing bits (bits_agreeing_fraction) beside model_gap_fs. With the model alone (doc/model_gaps.py, the README table), a 10 mV offset and a 2 % gain error keep both gaps under 0.02 FS and drop the agreeing fraction to 0.53 to 0.63 at every input but the gain error at 0 FS, which none of the three sees. The two new figures are printed and not judged by a limit.
+     - tests/test_mean192.py (known gaps and fractions, both orders, refused inputs).
    * - W5
      - The parameter extraction stops on a degraded block instead of measuring it (a ±3 mV staircase against a 4.4 mV comparator offset σ, no fallback for the gain deck, p from the gain formula), which is why fault_circuit_model is not caught.
      - serious
@@ -311,3 +311,43 @@ Cases not run yet
 -----------------
 
 The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up 10 µs before dvdd starts at every corner in the whole macro (``make powerup``, V5), and the stress bench ramps both supplies together.
+
+Review of the trend estimator
+-----------------------------
+
+The trend of the count in the engine, the extreme's first and last cycle, and the trim that uses them were reviewed before design from the specification, the plan and the proposed change alone. The reviewer wrote the model and the engine again in numpy and worked the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - One ramp pair misses the v0 bound away from the reference: 1.15 with a and b 3 mV up, 1.25 with 20 mV up, 1.28 with 30 mV down and 1.15 at (p, g) = (0.99, 0.5), over ten phases and three starting states.
+     - moderate
+     - The tester runs a second ramp pair half a step on, and the trim averages the four passes. In the same sweep the worst fell to 0.55 to 0.84, and to 0.998 at p = 0.98.
+     - trim_reference_v0 and the sweep of tests/test_trim.py on three sets away from the reference.
+   * - T2
+     - The extreme's first cycle lies about 3800 cycles before the midpoint of v1 and v2, where the count enters its plateau, and outside the 01 range, so a check on it alone refuses every clean capture or passes every flipped one.
+     - serious
+     - The engine also keeps the last cycle at the extreme, and the trim checks the plateau's centre against the midpoint of v1 and v2 within 100 cycles. Clean captures gave −61.5 to +20.5 cycles over twelve parameter sets.
+     - tests/test_trim.py (the extreme off centre, 0.1 % flips on four sets) and trim_reference_bad_captures.
+   * - T3
+     - The lag allowance with p clipped at the floor accepts a 100-cycle stall in the 01 plateau of one pass (v0 off by 50 half steps) and a 10-bit slip (7.9 half steps).
+     - serious
+     - Not the suggested model prediction of the lag, which needs g. The two ramp pairs must agree on each pass's v0 within 2 steps, which a garble of one capture breaks (the 10-bit slip gives 5.7 steps). A garble that falls the same way on both pairs is not caught by it.
+     - The 10-bit slip of trim_reference_bad_captures on four sets.
+   * - T4
+     - 0.1 % random flips are accepted, with v0 off by up to 52 half steps.
+     - serious
+     - The plateau check of T2 and the pair check of T3. The flipped capture of each of the four sets is refused.
+     - trim_reference_bad_captures and tests/test_trim.py.
+   * - T5
+     - The added results take the logic to about 0.080 mm² of cells, and about 292 ungated flip-flops cost about 10 µW of clock power.
+     - minor
+     - None yet. The results are loaded once a pass, so clock gating would save most of that power; the flow's figures are in doc/flow.rst.
+     - The flow bench (area and power of the routed logic).

@@ -18,16 +18,36 @@ module spot_sigma_char #(
     output logic [WIDTH-1:0]        rising_first,
     output logic [WIDTH-1:0]        rising_last,
     output logic signed [WIDTH-1:0] rising_extreme,
+    output logic [WIDTH-1:0]        rising_extreme_first,
+    output logic [WIDTH-1:0]        rising_extreme_last,
+    output logic signed [WIDTH-1:0] rising_start_low,
+    output logic signed [WIDTH-1:0] rising_start_high,
+    output logic [WIDTH-1:0]        rising_end_open,
+    output logic signed [WIDTH-1:0] rising_end_low,
+    output logic signed [WIDTH-1:0] rising_end_high,
     output logic [WIDTH-1:0]        falling_v1,
     output logic [WIDTH-1:0]        falling_v2,
     output logic [WIDTH-1:0]        falling_first,
     output logic [WIDTH-1:0]        falling_last,
-    output logic signed [WIDTH-1:0] falling_extreme
+    output logic signed [WIDTH-1:0] falling_extreme,
+    output logic [WIDTH-1:0]        falling_extreme_first,
+    output logic [WIDTH-1:0]        falling_extreme_last,
+    output logic signed [WIDTH-1:0] falling_start_low,
+    output logic signed [WIDTH-1:0] falling_start_high,
+    output logic [WIDTH-1:0]        falling_end_open,
+    output logic signed [WIDTH-1:0] falling_end_low,
+    output logic signed [WIDTH-1:0] falling_end_high
 );
 
     localparam int RISING = 0;
     localparam int FALLING = 1;
     localparam logic signed [3:0] LIMIT_CYCLE_SUM = 4'sd2;
+
+    // trend windows of the count: two halves of 64 cycles from v1, and two more that open
+    // where the returning count comes back to END_LEVEL, about 65 cycles before v2
+    localparam int HALF_WINDOW = 64;
+    localparam int END_LEVEL = 53;
+    localparam int DEEP_COUNT = ARM_COUNT + END_LEVEL;
 
     // results, indexed by pass
     logic [1:0][WIDTH-1:0] v1_index;
@@ -35,6 +55,13 @@ module spot_sigma_char #(
     logic [1:0][WIDTH-1:0] first_index;
     logic [1:0][WIDTH-1:0] last_index;
     logic [1:0][WIDTH-1:0] extreme;
+    logic [1:0][WIDTH-1:0] extreme_first;
+    logic [1:0][WIDTH-1:0] extreme_last;
+    logic [1:0][WIDTH-1:0] start_low;
+    logic [1:0][WIDTH-1:0] start_high;
+    logic [1:0][WIDTH-1:0] end_open;
+    logic [1:0][WIDTH-1:0] end_low;
+    logic [1:0][WIDTH-1:0] end_high;
 
     // cycle numbers the bits sampled since start, and the falling pass begins at
     // ramp_length. ramp_length must not exceed 2**(WIDTH-1) for both to fit.
@@ -45,6 +72,14 @@ module spot_sigma_char #(
     logic counting;
     logic armed;
     logic returned;
+
+    // trend windows
+    logic begun;
+    logic deep;
+    logic ending;
+    logic closed;
+    logic [7:0] window_cycles;
+    logic signed [WIDTH-1:0] window_total;
 
     // running sum and 011 runs
     logic [5:0] window;
@@ -68,6 +103,13 @@ module spot_sigma_char #(
     logic counting_now;
     logic returns;
     logic beyond;
+    logic tracking;
+    logic at_extreme;
+    logic signed [WIDTH-1:0] toward;
+    logic opens;
+    logic in_window;
+    logic half_done;
+    logic signed [WIDTH-1:0] total_next;
 
     assign increment = bit_in ? WIDTH'(1) : -WIDTH'(1);
     assign count_next = count + increment;
@@ -75,9 +117,18 @@ module spot_sigma_char #(
     assign at_start = (position == start_offset);
     assign at_end = (position == ramp_length - WIDTH'(1));
     assign counting_now = counting || at_start;
-    assign returns = counting && armed && (count_next == '0);
+    assign returns = counting && armed && !returned && (count_next == '0);
+    assign tracking = counting_now && !returned;
     assign beyond = falling ? (count_next > $signed(extreme[FALLING]))
                             : (count_next < $signed(extreme[RISING]));
+    assign at_extreme = (count_next == $signed(extreme[falling]));
+
+    // the count in the ramp's direction, and the trend windows
+    assign toward = falling ? count_next : -count_next;
+    assign opens = counting && begun && deep && !ending && !closed && (toward <= WIDTH'(END_LEVEL));
+    assign in_window = counting_now && !closed && (!begun || ending || opens);
+    assign total_next = (window_cycles[5:0] == 6'd0 ? '0 : window_total) + count_next;
+    assign half_done = in_window && (window_cycles[5:0] == 6'd63);
 
     assign leaving = (filled == 3'd6) ? (window[5] ? 4'sd1 : -4'sd1) : 4'sd0;
     assign sum_next = window_sum + (bit_in ? 4'sd1 : -4'sd1) - leaving;
@@ -98,6 +149,12 @@ module spot_sigma_char #(
             counting <= 1'b0;
             armed <= 1'b0;
             returned <= 1'b0;
+            begun <= 1'b0;
+            deep <= 1'b0;
+            ending <= 1'b0;
+            closed <= 1'b0;
+            window_cycles <= '0;
+            window_total <= '0;
             window <= '0;
             filled <= '0;
             window_sum <= '0;
@@ -109,6 +166,13 @@ module spot_sigma_char #(
             first_index <= '0;
             last_index <= '0;
             extreme <= '0;
+            extreme_first <= '0;
+            extreme_last <= '0;
+            start_low <= '0;
+            start_high <= '0;
+            end_open <= '0;
+            end_low <= '0;
+            end_high <= '0;
         end else if (!busy) begin
             if (start) begin
                 busy <= 1'b1;
@@ -121,6 +185,12 @@ module spot_sigma_char #(
                 counting <= 1'b0;
                 armed <= 1'b0;
                 returned <= 1'b0;
+                begun <= 1'b0;
+                deep <= 1'b0;
+                ending <= 1'b0;
+                closed <= 1'b0;
+                window_cycles <= '0;
+                window_total <= '0;
                 window <= '0;
                 filled <= '0;
                 window_sum <= '0;
@@ -132,27 +202,68 @@ module spot_sigma_char #(
                 first_index <= '0;
                 last_index <= '0;
                 extreme <= '0;
+                extreme_first <= '0;
+                extreme_last <= '0;
+                start_low <= '0;
+                start_high <= '0;
+                end_open <= '0;
+                end_low <= '0;
+                end_high <= '0;
             end
         end else begin
             cycle <= cycle + WIDTH'(1);
             position <= position + WIDTH'(1);
 
-            // up/down count from v1 to its return to zero
+            // up/down count from v1, past its return to zero until the end window closes
             if (at_start) begin
                 v1_index[falling] <= cycle;
                 counting <= 1'b1;
             end
-            if (counting_now) begin
+            if (counting_now && !closed)
                 count <= count_next;
+            if (tracking) begin
                 if (count_next == arm_level)
                     armed <= 1'b1;
-                if (beyond)
+                if (beyond) begin
                     extreme[falling] <= count_next;
+                    extreme_first[falling] <= cycle;
+                    extreme_last[falling] <= cycle;
+                end else if (at_extreme) begin
+                    extreme_last[falling] <= cycle;
+                end
             end
             if (returns) begin
                 v2_index[falling] <= cycle;
-                counting <= 1'b0;
                 returned <= 1'b1;
+            end
+
+            // sums of the count over the trend windows
+            if (counting_now && !deep && toward >= WIDTH'(DEEP_COUNT))
+                deep <= 1'b1;
+            if (opens) begin
+                ending <= 1'b1;
+                end_open[falling] <= cycle;
+            end
+            if (in_window) begin
+                window_cycles <= window_cycles + 8'd1;
+                window_total <= total_next;
+            end
+            if (half_done) begin
+                case ({ending || opens, window_cycles[6]})
+                    2'b00: start_low[falling] <= total_next;
+                    2'b01: start_high[falling] <= total_next;
+                    2'b10: end_low[falling] <= total_next;
+                    default: end_high[falling] <= total_next;
+                endcase
+                if (window_cycles[6]) begin
+                    window_cycles <= '0;
+                    begun <= 1'b1;
+                    if (ending) begin
+                        ending <= 1'b0;
+                        closed <= 1'b1;
+                        counting <= 1'b0;
+                    end
+                end
             end
 
             // six-bit running sum
@@ -176,13 +287,19 @@ module spot_sigma_char #(
 
             // end of a ramp: the count must have returned by now
             if (at_end) begin
-                if (!(returned || returns))
+                if (!(returned || returns) || !(closed || (half_done && ending && window_cycles[6])))
                     failed <= 1'b1;
                 position <= '0;
                 count <= '0;
                 counting <= 1'b0;
                 armed <= 1'b0;
                 returned <= 1'b0;
+                begun <= 1'b0;
+                deep <= 1'b0;
+                ending <= 1'b0;
+                closed <= 1'b0;
+                window_cycles <= '0;
+                window_total <= '0;
                 window <= '0;
                 filled <= '0;
                 window_sum <= '0;
@@ -208,5 +325,19 @@ module spot_sigma_char #(
     assign falling_first = first_index[FALLING];
     assign falling_last = last_index[FALLING];
     assign falling_extreme = extreme[FALLING];
+    assign rising_extreme_first = extreme_first[RISING];
+    assign rising_extreme_last = extreme_last[RISING];
+    assign rising_start_low = start_low[RISING];
+    assign rising_start_high = start_high[RISING];
+    assign rising_end_open = end_open[RISING];
+    assign rising_end_low = end_low[RISING];
+    assign rising_end_high = end_high[RISING];
+    assign falling_extreme_first = extreme_first[FALLING];
+    assign falling_extreme_last = extreme_last[FALLING];
+    assign falling_start_low = start_low[FALLING];
+    assign falling_start_high = start_high[FALLING];
+    assign falling_end_open = end_open[FALLING];
+    assign falling_end_low = end_low[FALLING];
+    assign falling_end_high = end_high[FALLING];
 
 endmodule

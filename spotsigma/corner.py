@@ -12,4 +12,4 @@ def model_params(folder, header, netlist, temperature_c=None):
 def ramp_trim(params, folder):
     from spotsigma import trim
 
-    return trim.trim(trim.run_ramps(params, folder))
+    return trim.trim(trim.run_pair(params, folder))

@@ -50,7 +50,7 @@ The count is averaged over two half-windows of 64 cycles after v1, and over two 
 
 In the engine the trend takes four accumulators of about 14 bits for each pass, a window counter and the cycle at which the end window opens, and four more results a pass for the tester to read.
 
-Status
-------
+Built
+-----
 
-The trend estimator is not built in the engine, trim.py or the tests yet, and trim_reference_v0 still judges the one ramp of the bench. signoff/pending lists it as trim:v0_phases.
+The engine keeps the four trend sums of each pass, the cycle at which the end window opens and the first and last cycle of the extreme, and the trim takes each pass's v0 from the trend. A design review of that change (doc/design_review.rst, T1) found the trend of one ramp pair above the bound for offsets of +3, +20 and −30 mV and for (p, g) = (0.99, 0.5), up to 1.28, so the tester runs a second pair half a step on and the trim averages the four passes. trim_reference_v0 is the worst over the ten phases and three states through the RTL engine in Icarus, 0.571 for the reference set (signoff sim of trim_reference at typical, 24 December 2026). Through the engine's reference counts (spotsigma/engine.py) the worst over the same phases and states was 0.604 with a 41 mV offset, 0.769 with a gain of 1.2 and a 31 mV offset, 0.501 at p = 0.99 and 0.998 at p = 0.98.

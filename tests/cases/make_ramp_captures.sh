@@ -1,5 +1,6 @@
 #!/bin/sh
-# Regenerates the ramp captures of tests/test_trim.py with the ramp testbench, from the project root.
+# Regenerates the ramp captures of tests/test_trim.py (both ramp pairs of a trim) with the ramp testbench,
+# from the project root.
 set -e
 capture() {
     name=$1
@@ -10,6 +11,7 @@ capture() {
     } > "tests/cases/ramp_$name.txt"
 }
 capture reference 0.9 0.99 0.01 1.01 -0.97
+capture p99 0.99 0.99 0.01 1.01 -0.97
 capture p99994 0.99994 0.98 0.004 1.005 -0.995
 capture p9999 0.9999 0.98 0.004 1.005 -0.995
 capture p999 0.999 0.98 0.004 1.005 -0.995

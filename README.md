@@ -68,13 +68,53 @@ function_corners holds the plain mean of 192 bits at −0.5, 0 and +0.5 of full 
 
 function_typical checks the modulator and the sequencer in temperature mode, not the temperature. The sequencer swaps the two npn13G2 halfway through a 256-bit conversion, and the chopped triangular reading is compared with the core's own ΔVBE. That ΔVBE is read where Cs samples it, 470 ns into phase 1, two cycles before the clock edge that counts the resulting bit. The figure resolves about 1e-3 FS, the quantization of a 128-cycle triangular half. Temperature accuracy is the subject of temperature_error.
 
-mean192_error and model_agreement come from the same 192-bit runs. Before the whole circuit runs, the bench (spotsigma/mean192.py) takes the corner's model parameters from block runs, drives the model's rising and falling trim ramps through the characterization engine and trims with spotsigma/trim.py, so that error_fs is the plain mean after y = x/m + v0. The model then starts from the integrator state that the transistors held in phase 1 before the first counted decision, and converts the same input over the same counted cycles. model_gap_fs is the difference of the two plain means. In the first check of this path (typical, +0.5 FS, nominal parameters) the model reproduced all 192 counted bits of the transistor run.
+mean192_error and model_agreement come from the same 192-bit runs. Before the whole circuit runs, the bench (spotsigma/mean192.py) takes the corner's model parameters from block runs, drives the model's rising and falling trim ramps through the characterization engine and trims with spotsigma/trim.py, so that error_fs is the plain mean after y = x/m + v0. The model then starts from the integrator state that the transistors held in phase 1 before the first counted decision, and converts the same input over the same counted cycles. model_gap_fs is the difference of the two plain means, and model_agreement judges it. Beside it the bench prints model_triangular_gap_fs, the difference of the two triangular readings (each half of 96 bits weighted with the sequencer's window and the two halves averaged, as for triangular_fs), and bits_agreeing and bits_agreeing_fraction, the number and the fraction of the 192 counted bits that the model decided as the transistors did. Neither is judged by a limit. In the first check of this path (typical, +0.5 FS, nominal parameters) the model reproduced all 192 counted bits of the transistor run.
+
+The plain gap moves in count steps of 0.0104 FS, so a model that is wrong by one count stays under the 0.02 FS limit. One bit moves the triangular gap by 1/2352 FS (4.3e-4 FS) at the ends of a half and by 48/2352 FS at its middle. The agreeing fraction resolves one bit in 192, and it falls far when the model's idle pattern gains or loses one count against the transistors', because the pattern then runs out of phase. The table below comes from the model alone (`PYTHONPATH=. python3 doc/model_gaps.py`, no transistor run). It runs the model with the model bench's parameters at typical, (p, g, t, a, b) = (0.9999910, 0.25096, 0, 1.00119, −1.00120), against the same model with one error, both from integrator state 0 over 192 successive cycles in two halves of 96. The offset adds 10 mV to the input. The gain error divides a and b by 1.02, which raises m (2/(a − b) for p near 1) by 2 %.
+
+| Model error | Input (FS) | model_gap_fs | model_triangular_gap_fs | bits_agreeing_fraction |
+|---|---|---|---|---|
+| input offset +10 mV | −0.5 | 0.0104 | 0.0102 | 0.630 |
+| input offset +10 mV | 0 | 0.0104 | 0.0013 | 0.526 |
+| input offset +10 mV | +0.5 | 0.0104 | 0.0094 | 0.589 |
+| gain m +2 % | −0.5 | 0.0104 | 0.0094 | 0.589 |
+| gain m +2 % | 0 | 0 | 0 | 1.000 |
+| gain m +2 % | +0.5 | 0.0104 | 0.0094 | 0.589 |
+
+Only the agreeing fraction resolves a 10 mV offset or a 2 % gain error over 192 bits. The plain gap moves by one count and the triangular gap by 0.0013 to 0.0102 FS, both under 0.02 FS. A gain error leaves 0 FS unchanged in all three figures, so it is seen at ±0.5 FS only. From integrator states of +0.1, −0.2 and +0.37 V (`--state`) the same two errors gave a plain gap of at most 0.0104 FS, a triangular gap of at most 0.0174 FS and a fraction of 0.47 to 0.70. The script also runs p = 0.99, a doubled g and t = 50 mV from each of the four states. p = 0.99 brings the fraction to 0.57 to 0.76 at ±0.5 FS and leaves 0 FS unchanged. A doubled g and t = 50 mV move the fraction from some starting states and not from others, and from state 0 a doubled g leaves every bit unchanged, since with t = 0 the bits depend on u/g alone.
 
 ### Model, trim and temperature
 
 The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quantizer u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))), with x and u in volts at the modulator input and the integrator output. model/extract.py takes its parameters at a corner from four short block runs through signoff's header and netlist: the bias point, 17 integrator cycles with the comparator (g, a, b and the decay of the state), a slow staircase on the comparator (t) and the OTA's DC gain with Cs, Ci and the summing-node capacitance (p). The model bench prints them at every corner.
 
 The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the extracted core and the generator give ΔVBE in both swap states, block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
+
+### Trim
+
+The tester drives two ramp pairs through the test input, each a rising ramp from −0.9 to +0.9 of full scale over 2^17 cycles and the falling ramp after it, and starts the second pair half a ramp step (6.87 µV) on from the first. The engine runs once per pair. Besides v1, v2, the extreme and the longest 011 run of each pass, it sums the count over two 64-cycle halves after v1 and over two that open where the returning count is back at 53, about 65 cycles before v2, and keeps the first and last cycle at the extreme. spotsigma/trim.py takes each pass's v0 where the line through the two end sums returns to the level that the start sums give for the cycle before v1, so v0 has no one-step grid, and averages the four passes. m comes from the extremes and p from the 011 ranges (equation 12, the root above 0.5), as in sections 3.2 and 3.3 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator, and y = x/m + v0.
+
+The trim refuses a capture, and names the check, when an engine line is missing, cut, duplicated or garbled, when the engine did not finish or flagged a pass, and when a pass fails any of these:
+
+| Check | Limit |
+|---|---|
+| the count returned after 64 counts, over an odd number of bits, and v1 < v2 inside the ramp | exact |
+| the extreme is 64 counts or more in the ramp's direction and no more than half the bits | exact |
+| a 011 run of at least 24 bits | 24 bits |
+| the extreme's plateau is centred on the midpoint of v1 and v2 | 100 cycles |
+| the end window opens before v2, closes after it and inside the ramp | exact |
+| the trend's return lies beside v2 | 4 cycles |
+| the second pair starts half a step on | 0.1 step |
+| both pairs give each pass's v0 | 2 steps |
+| rising and falling gains agree | 1 % |
+| rising and falling v0 lie within twice the lag p/(1 − p), with p clipped at the floor below, plus 8 steps | at most 160 steps |
+
+trim_reference runs both pairs of the reference model at ten ramp phases (0 to 0.9 of a step) and three integrator starting states (0, +0.3 and −0.4 V) through the RTL engine in Icarus, and its rows take the worst of the 30 trims. It also tries 46 bad captures: 26 edits of the RTL capture, and five garbles of the bitstream (0.1 % of the bits flipped, a 10-bit slip, the passes swapped, a stream cut in the falling pass, a falling v2 late by 100 steps) on each of four parameter sets, which go through the engine's reference counts (spotsigma/engine.py). tests/test_engine.py holds the RTL engine to those counts in a cocotb run under Icarus on the 30 ramps and four bitstream garbles.
+
+The leak flag p_flagged is set when p reads below 1 − 3.5·sqrt(step), 0.98703 on these ramps. It stands for p = 0.99, whose leak costs up to 2.17 °C (at 125 °C) of the ±2.5 °C temperature budget, and it is never set for p of 0.9998 and above. The ramp's slope, not the leak, ends the 011 run of a modulator with little leak, so p between 0.993 and 0.995 (0.54 to 0.56 °C) may read on either side, and p above 0.995 is not resolved. These figures come from the model: the readings from a sweep of 10 phases and 3 states on three sets of (g, t, a, b) through the engine's reference counts, the temperature cost from doc/leak_budget.py, the model (p, 1, 0, 1, −1) converting the typical ΔVBE of the ded1646 run:
+
+| p | 0.99999 | 0.999 | 0.998 | 0.997 | 0.995 | 0.993 | 0.99 |
+|---|---|---|---|---|---|---|---|
+| worst temperature error, −40 to 125 °C | +0.03 | −0.04 | −0.15 | +0.20 | +0.54 | +0.56 | +2.17 |
 
 ### Logic
 
