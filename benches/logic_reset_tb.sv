@@ -14,7 +14,7 @@ module logic_reset_tb;
     logic char_start = 1'b0;
     logic [19:0] ramp_length = 20'd4096;
     logic [19:0] start_offset = 20'd100;
-    logic [3:0] read_address = '0;
+    logic [4:0] read_address = '0;
 
     logic en, swap, busy, done, char_busy, char_done, char_failed;
     logic [1:0] sel;
@@ -62,8 +62,8 @@ module logic_reset_tb;
         rst_n = 1'b1;
 
         // idle after reset, every result register read back
-        for (int address = 0; address < 16; address++) begin
-            read_address = 4'(address);
+        for (int address = 0; address < 32; address++) begin
+            read_address = 5'(address);
             bit_in = 1'($random(seed));
             sample();
         end
@@ -75,7 +75,7 @@ module logic_reset_tb;
         start = 1'b0;
         char_start = 1'b0;
         for (int k = 0; k < 300; k++) begin
-            read_address = 4'(k);
+            read_address = 5'(k);
             bit_in = 1'($random(seed));
             sample();
         end

@@ -107,7 +107,7 @@ The KLayout deck runs with ``densityRules=false``. The block is too small to hol
 Results
 -------
 
-Both runs were made with ``make flow`` on one machine with 8 cores, of which the flow used two. The spot_sigma_ctrl run used the rtl/ files of commit 22f2f06 with ``DESIGN_NAME`` set to spot_sigma_ctrl.
+Both runs were made with ``make flow`` on one machine with 8 cores, of which the flow used two. The spot_sigma_ctrl run used spot_sigma_seq.sv and spot_sigma_char.sv of commit 58d6d45, the engine with the trend windows, and the spot_sigma_ctrl.sv that reads its results at addresses 0 to 27.
 
 .. list-table::
    :header-rows: 1
@@ -118,30 +118,32 @@ Both runs were made with ``make flow`` on one machine with 8 cores, of which the
      - spot_sigma_ctrl
    * - Cells after synthesis
      - 1,532
-     - 4,055
+     - 5,818
    * - Cell area after synthesis (µm²)
      - 18,372
-     - 56,209
+     - 84,494
    * - Die (µm)
      - 218 × 218
-     - 355 × 355
+     - 427 × 427
    * - Worst setup slack, slow corner (ns)
      - 792.47
-     - 792.38
+     - 792.64
    * - Worst hold slack, fast corner (ns)
      - 0.096
-     - 0.126
+     - 0.123
    * - Violations
      - 0
      - 0
    * - CPU time (s)
      - 318
-     - 819
+     - 1,002
    * - Wall time (s)
      - 207
-     - 478
+     - 566
 
-Detailed routing takes most of the time (334 s of 478 s for spot_sigma_ctrl). The setup slack is set by the 200 ns port budgets, not by the logic.
+In the spot_sigma_ctrl run, 804 flip-flops (sg13g2_dfrbpq_1) take 39,387 µm², 47 % of the cell area after synthesis, and 480 of them hold the engine's 24 results of 20 bits. The routed block holds 6,301 cells besides 17,025 fillers, 94,093 µm² or 62 % of the core, after buffering, the clock tree and 48 hold buffers. The worst setup slack at the fast corner is 797.00 ns and the worst hold slack at the slow corner 0.370 ns. The final report gives 110 µW at the slow corner and 164 µW at the fast corner at 1 MHz, with OpenSTA's default switching activity on every input and no activity from simulation, so the figures are an estimate of scale only.
+
+Detailed routing takes most of the time (414 s of 566 s for spot_sigma_ctrl). The setup slack is set by the 200 ns port budgets, not by the logic.
 
 Limits
 ------

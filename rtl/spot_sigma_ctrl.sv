@@ -11,7 +11,7 @@ module spot_sigma_ctrl (
     input  logic        char_start,
     input  logic [19:0] ramp_length,
     input  logic [19:0] start_offset,
-    input  logic [3:0]  read_address,
+    input  logic [4:0]  read_address,
     output logic        en,
     output logic [1:0]  sel,
     output logic        swap,
@@ -32,6 +32,10 @@ module spot_sigma_ctrl (
     logic [WIDTH-1:0] rising_v1, rising_v2, rising_first, rising_last;
     logic [WIDTH-1:0] falling_v1, falling_v2, falling_first, falling_last;
     logic signed [WIDTH-1:0] rising_extreme, falling_extreme;
+    logic [WIDTH-1:0] rising_extreme_first, rising_extreme_last, rising_end_open;
+    logic [WIDTH-1:0] falling_extreme_first, falling_extreme_last, falling_end_open;
+    logic signed [WIDTH-1:0] rising_start_low, rising_start_high, rising_end_low, rising_end_high;
+    logic signed [WIDTH-1:0] falling_start_low, falling_start_high, falling_end_low, falling_end_high;
     logic [31:0] selected;
 
     spot_sigma_seq sequencer (
@@ -44,7 +48,11 @@ module spot_sigma_ctrl (
         .clk, .rst_n, .start(char_start), .ramp_length, .start_offset, .bit_in,
         .busy(char_busy), .done(char_done), .failed(char_failed),
         .rising_v1, .rising_v2, .rising_first, .rising_last, .rising_extreme,
-        .falling_v1, .falling_v2, .falling_first, .falling_last, .falling_extreme
+        .rising_extreme_first, .rising_extreme_last, .rising_start_low, .rising_start_high,
+        .rising_end_open, .rising_end_low, .rising_end_high,
+        .falling_v1, .falling_v2, .falling_first, .falling_last, .falling_extreme,
+        .falling_extreme_first, .falling_extreme_last, .falling_start_low, .falling_start_high,
+        .falling_end_open, .falling_end_low, .falling_end_high
     );
 
     // the engine holds the modulator on the test input while it runs
@@ -55,20 +63,34 @@ module spot_sigma_ctrl (
     // result registers
     always_comb begin
         case (read_address)
-            4'd0: selected = first_sum;
-            4'd1: selected = second_sum;
-            4'd2: selected = 32'(first_count);
-            4'd3: selected = 32'(second_count);
-            4'd4: selected = 32'(rising_v1);
-            4'd5: selected = 32'(rising_v2);
-            4'd6: selected = 32'(rising_first);
-            4'd7: selected = 32'(rising_last);
-            4'd8: selected = 32'(rising_extreme);
-            4'd9: selected = 32'(falling_v1);
-            4'd10: selected = 32'(falling_v2);
-            4'd11: selected = 32'(falling_first);
-            4'd12: selected = 32'(falling_last);
-            4'd13: selected = 32'(falling_extreme);
+            5'd0: selected = first_sum;
+            5'd1: selected = second_sum;
+            5'd2: selected = 32'(first_count);
+            5'd3: selected = 32'(second_count);
+            5'd4: selected = 32'(rising_v1);
+            5'd5: selected = 32'(rising_v2);
+            5'd6: selected = 32'(rising_first);
+            5'd7: selected = 32'(rising_last);
+            5'd8: selected = 32'(rising_extreme);
+            5'd9: selected = 32'(falling_v1);
+            5'd10: selected = 32'(falling_v2);
+            5'd11: selected = 32'(falling_first);
+            5'd12: selected = 32'(falling_last);
+            5'd13: selected = 32'(falling_extreme);
+            5'd14: selected = 32'(rising_extreme_first);
+            5'd15: selected = 32'(rising_extreme_last);
+            5'd16: selected = 32'(rising_start_low);
+            5'd17: selected = 32'(rising_start_high);
+            5'd18: selected = 32'(rising_end_open);
+            5'd19: selected = 32'(rising_end_low);
+            5'd20: selected = 32'(rising_end_high);
+            5'd21: selected = 32'(falling_extreme_first);
+            5'd22: selected = 32'(falling_extreme_last);
+            5'd23: selected = 32'(falling_start_low);
+            5'd24: selected = 32'(falling_start_high);
+            5'd25: selected = 32'(falling_end_open);
+            5'd26: selected = 32'(falling_end_low);
+            5'd27: selected = 32'(falling_end_high);
             default: selected = '0;
         endcase
     end
