@@ -70,19 +70,6 @@ def count_pass(bits, first_cycle, start_offset, direction, arm=ARM_COUNT):
     count = np.cumsum(2 * bits[start_offset:] - 1)
     toward = -direction * count
 
-    # a return counts only once the count has reached arm in the ramp's direction
-    reached = np.nonzero(toward == arm)[0]
-    returns = np.nonzero(count == 0)[0]
-    if len(reached):
-        returns = returns[returns > reached[0]]
-    returned = len(reached) > 0 and len(returns) > 0
-    end = int(returns[0]) if returned else len(count) - 1
-    counted = count[:end + 1]
-    extreme = int(counted.min() if direction > 0 else counted.max())
-    if -direction * extreme < 0:
-        extreme = 0
-    extreme_first, extreme_last = extreme_cycles(counted, extreme)
-
     # trend windows: two halves from v1, and two from where the returning count is back at
     # END_LEVEL, once it has been DEEP_COUNT deep and the start windows are full
     half = HALF_WINDOW
@@ -90,6 +77,7 @@ def count_pass(bits, first_cycle, start_offset, direction, arm=ARM_COUNT):
     start_high = int(count[half:2 * half].sum()) if len(count) >= 2 * half else 0
     deep = np.nonzero(toward >= DEEP_COUNT)[0]
     end_open, end_low, end_high, closed = 0, 0, 0, False
+    last_counted = len(count) - 1
     if len(deep):
         after = max(int(deep[0]) + 1, 2 * half)
         back = np.nonzero(toward[after:] <= END_LEVEL)[0]
@@ -101,6 +89,22 @@ def count_pass(bits, first_cycle, start_offset, direction, arm=ARM_COUNT):
             if len(count) >= opened + 2 * half:
                 end_high = int(count[opened + half:opened + 2 * half].sum())
                 closed = True
+
+                # the count stops where the end window closes
+                last_counted = opened + 2 * half - 1
+
+    # a return counts only once the count has reached arm in the ramp's direction
+    reached = np.nonzero(toward[:last_counted + 1] == arm)[0]
+    returns = np.nonzero(count[:last_counted + 1] == 0)[0]
+    if len(reached):
+        returns = returns[returns > reached[0]]
+    returned = len(reached) > 0 and len(returns) > 0
+    end = int(returns[0]) if returned else last_counted
+    counted = count[:end + 1]
+    extreme = int(counted.min() if direction > 0 else counted.max())
+    if -direction * extreme < 0:
+        extreme = 0
+    extreme_first, extreme_last = extreme_cycles(counted, extreme)
 
     first, last = longest_run(bits, first_cycle)
     return PassCounts(v1=v1, v2=v1 + end if returned else 0, extreme=extreme,

@@ -103,6 +103,32 @@ def test_trend_windows():
     assert (rising.extreme_first, rising.extreme_last) == (299, 299)
 
 
+def test_count_stops_where_the_end_window_closes():
+    length, offset = 1000, 100
+    rising = np.zeros(length, dtype=np.int8)
+    rising[offset + 200:offset + 380] = 1
+    counts = engine.characterize(stream(rising, 1 - rising, length), length, offset)
+
+    # the window opens at n = 346 and closes at n = 473; the count falls below -200 only later
+    assert counts["rising"].closed and counts["rising"].end_open == 446
+    assert not counts["rising"].returned and counts["rising"].v2 == 0
+    assert counts["rising"].extreme == -200
+    assert (counts["rising"].extreme_first, counts["rising"].extreme_last) == (299, 299)
+
+
+def test_return_after_the_end_window_is_not_taken():
+    length, offset = 1000, 100
+    rising = np.zeros(length, dtype=np.int8)
+    rising[offset + 200:offset + 380] = 1
+    rising[offset + 380:offset + 420] = 0
+    rising[offset + 420:] = 1
+    counts = engine.characterize(stream(rising, 1 - rising, length), length, offset)
+
+    # back at -20 at n = 379, down to -60 and up again through zero at n = 479, after the close
+    assert counts["rising"].closed
+    assert not counts["rising"].returned and counts["rising"].v2 == 0
+
+
 def test_end_window_past_the_ramp():
     length, offset = 520, 100
     rising = np.ones(length, dtype=np.int8)
@@ -202,6 +228,32 @@ def garbled_streams(bits, length):
     yield "truncated in the falling pass", truncated, reference
 
 
+def hand_streams():
+    """Short streams that reach the ends of the engine's sequence."""
+    length = 1000
+    offset = start_offset(length)
+    deep = np.ones(length, dtype=np.int8)
+    deep[offset:offset + 200] = 0
+    yield "return inside the end window", stream(deep, 1 - deep, length), length
+
+    closed = np.zeros(length, dtype=np.int8)
+    closed[offset + 200:offset + 380] = 1
+    yield "no return before the end window closes", stream(closed, 1 - closed, length), length
+
+    late = closed.copy()
+    late[offset + 420:] = 1
+    yield "return after the end window closes", stream(late, 1 - late, length), length
+
+    short = 520
+    offset = start_offset(short)
+    past = np.ones(short, dtype=np.int8)
+    past[offset:offset + 200] = 0
+    yield "end window past the ramp", stream(past, 1 - past, short), short
+
+    alternating = np.tile([0, 1], 200)
+    yield "count that never arms", stream(alternating, alternating, 400), 400
+
+
 def test_engine_against_reference_in_cocotb(tmp_path, monkeypatch):
     length = 2 ** 17
     cases = []
@@ -211,4 +263,6 @@ def test_engine_against_reference_in_cocotb(tmp_path, monkeypatch):
             cases.append((f"phase {phase:.1f} state {state:+.1f}", bits, length, expected(bits, length)))
     for name, bits, reference in garbled_streams(trim.model_ramp_bits(trim.REFERENCE, length), length):
         cases.append((name, bits, length, reference))
+    for name, bits, short in hand_streams():
+        cases.append((name, bits, short, expected(bits, short)))
     run_cocotb(cases, tmp_path, monkeypatch)
