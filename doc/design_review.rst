@@ -349,5 +349,5 @@ The trend of the count in the engine, the extreme's first and last cycle, and th
    * - T5
      - The added results take the logic to about 0.080 mm² of cells, and about 292 ungated flip-flops cost about 10 µW of clock power.
      - minor
-     - None yet. The results are loaded once a pass, so clock gating would save most of that power; the flow's figures are in doc/flow.rst.
-     - The flow bench (area and power of the routed logic).
+     - None. The flow run of the engine of 58d6d45 gave 0.084 mm² of cells (5,818 cells, 804 flip-flops) on a 427 by 427 µm die, and 110 µW at the slow corner with OpenSTA's default switching activity, which only gives the scale. The results are loaded once a pass, so clock gating of the result words would save most of their clock power; it is not built.
+     - The flow bench and doc/flow.rst.
