@@ -211,7 +211,7 @@ Model, trim and temperature
 
 The real-number model (model/spot_sigma_model.sv) steps u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))) on every rising clk edge, with Q = a for u ≥ t and b below t. x is tin_p − tin_n and u is out_p − out_n of the integrator, both in volts. u(i) is the output that phase 2 of the cycle started by edge i leaves, held through phase 1 of the next cycle. The comparator decides on it just after edge i + 1, so the macro's bit after edge i + 1 is the model's bit_out after that edge. A whole-circuit comparison starts the model from v(out_p) − v(out_n) read in phase 1.
 
-model/extract.py obtains the five parameters at one corner from four block runs through the signoff header and netlist (the model bench, `python3 -m model.extract`). Other benches call ``extract()`` with a temperature, which is written as a ``.temp`` line after the header and read back from every deck.
+model/extract.py obtains the five parameters at one corner from block runs through the signoff header and netlist (the model bench, `python3 -m model.extract`). Other benches call ``extract()`` with a temperature, which is written as a ``.temp`` line after the header and read back from every deck.
 
 .. list-table::
    :header-rows: 1
@@ -226,14 +226,20 @@ model/extract.py obtains the five parameters at one corner from four block runs 
    * - cycles (17 clock cycles)
      - integrator and ota fed with those currents, clock_gen and level_up on clk and en, a level_up driving q and qb, the comparator on the outputs
      - u before and after every step
+   * - threshold_coarse (40 cycles)
+     - comparator on a rising staircase of 4 mV steps from −78 to +78 mV at the integrator's output common mode
+     - the crossing, within 2 mV
    * - threshold (41 cycles)
-     - comparator on a ±3 mV staircase of 0.3 mV steps at the integrator's output common mode
+     - comparator on a ±3 mV staircase of 0.3 mV steps about the crossing
      - t and the hysteresis
    * - gain (op, ac)
      - ota with Ci and Cs in the phase-2 connection, held at the common modes of the cycles run
      - DC gain A and the OTA input capacitance Cp
+   * - gain_sweep (dc, ac), where the gain run stops
+     - the same, with the difference of the held summing-node levels swept over ±20 mV in 21 operating points
+     - A as the slope of u on the ota input difference, and Cp
 
-The finite-gain leak follows from the charge on the summing node, which sits at −u/A at the end of each phase: 1 − p = Cs / (A·Ci + Ci + Cs + Cp). With y = u(i) − p·u(i−1) = g·(x − Q), g is the change of y between steps with x = +1 V and x = −1 V under the same feedback sign, averaged over both signs, so the offset drops out. a and b are the mean of x − y/g over the steps with Q = a and Q = b, offsets included. t lies halfway between the staircase levels on either side of each flip, averaged over the rising and the falling flip, so it is resolved to 0.15 mV. The check value p_decay comes from three steps with x = +1 V and Q = a that hold u at +0.5, −0.5 and +0.5 V, each after a step with Q = b, fitted as Δu = (p − 1)·u + k·(output common mode) + c. The bench fails when (1 − p)/(1 − p_decay) lies outside 1/3 to 3.
+The finite-gain leak follows from the charge on the summing node, which sits at −u/A at the end of each phase: 1 − p = Cs / (A·Ci + Ci + Cs + Cp). With y = u(i) − p·u(i−1) = g·(x − Q), g is the change of y between steps with x = +1 V and x = −1 V under the same feedback sign, averaged over both signs, so the offset drops out. a and b are the mean of x − y/g over the steps with Q = a and Q = b, offsets included. t lies halfway between the staircase levels on either side of each flip, averaged over the rising and the falling flip, so it is resolved to 0.15 mV. The check value p_decay comes from three steps with x = +1 V and Q = a that hold u at +0.5, −0.5 and +0.5 V, each after a step with Q = b, fitted as Δu = (p − 1)·u + k·(output common mode) + c. Where 1 − p_decay is 1e-4 or more, p_decay is the model's p. Below that the model takes p from the gain formula, and the bench fails when (1 − p)/(1 − p_decay) lies outside 1/3 to 3 and the two are more than 1e-4 apart. A staircase run that stops with a timestep error is repeated once with a 1 ns maximum step.
 
 The model bench gave these figures (schematic blocks, `signoff sim signoff/spot_sigma.toml model --corner CORNER`):
 
@@ -301,3 +307,9 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
    * - The threshold run on the whole-circuit option set took 7 minutes for 41 cycles, and with clock_gen and level_up driving cmp it had not finished after 12 CPU-minutes.
      - Not found.
      - The comparator alone with a bench clock through 1 kΩ and the header's option set, 6 s.
+   * - The planted fault with the OTA's pMOS cascodes on vss gave no temperature_error, because the extraction stopped on the degraded block instead of measuring it. Its gain run stopped with a timestep error at −40 °C, the first temperature of the temperature bench. A comparator offset beyond the ±3 mV staircase, below the comparator's 4.4 mV offset σ, gave "0 flips", and a leak that the OTA gain does not cause ended as a decay-check error.
+     - Every run assumed a healthy block. The staircase was centred on zero, the gain had no way round a run that stopped, and p came from the gain formula alone, so a decay far from it could only stop the bench.
+     - A coarse staircase (threshold_coarse) places the fine one, which costs 40 comparator cycles more (81 against 41), and a staircase run that stops is repeated with a 1 ns step. Where the gain run stops, a sweep of operating points from the held levels gives the gain. For the OTA with its cascodes on vss at −40 °C (typical, held levels of its own cycles run) the sweep read 273 where the small-signal run stopped, and for the unchanged OTA both read 27,869 at 27 °C. p is the decay wherever 1 − p_decay reaches 1e-4. With these changes the model bench at the three corners gave the same p, p_decay, g, t, a, b, OTA gain and Cp as before in every printed digit, in 53 s of CPU time at typical against 46 s (schematic blocks). The planted fault is now the one in the README, which the model bench reads as p_decay = 0.953 with p_gain = 0.99999 at each corner.
+   * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed |r/(2fs)|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
+     - v0 = (v1 + v2)/2 from the first return of the count lies on a one-step grid, because v2 − v1 is odd, and the bits near v1 and v2 do not change for a fraction of a step, so the rising and falling rounding errors do not cancel. The trend of one ramp pair still rounds with the limit cycles for some offsets (up to 1.28).
+     - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, the trim takes v0 where the trend at the end returns to the level before v1, and the tester runs a second ramp pair half a step on. trim_reference_v0 is the worst over ten phases and three starting states, 0.571 through the RTL engine (signoff sim of trim_reference at typical, model).

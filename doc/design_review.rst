@@ -201,8 +201,8 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W5
      - The parameter extraction stops on a degraded block instead of measuring it (a ±3 mV staircase against a 4.4 mV comparator offset σ, no fallback for the gain deck, p from the gain formula), which is why fault_circuit_model is not caught.
      - serious
-     - Not made yet.
-     - fault_circuit_model stands on signoff/pending.
+     - A coarse staircase of 4 mV steps over ±78 mV places the fine one, a sweep of 21 operating points gives the OTA gain where the small-signal run stops, and p is the decay wherever 1 − p_decay reaches 1e-4 (the gain formula otherwise, the two printed and compared). fault_circuit_model is now a slip in the integrator (the gate plates of the switched common-mode capacitors on the summing nodes in phase 2), which the model bench reads as p = 0.953 from the decay against 0.99999 from the gain, and which moved temperature_error to +21.9 °C at every corner in runs of a patched copy.
+     - tests/test_extract.py (a comparator with 40 mV of offset read within 1 mV, a behavioural OTA of gain 25 and the OTA with its cascodes on vss measured by both gain runs) and the fault_circuit_model entry of signoff/spot_sigma.toml.
    * - W6
      - The model and the ΔVBE rows take the unloaded DC ΔVBE, while at slow_cold and −40 °C the ΔVBE that Cs samples is 0.13 % higher (about +0.3 K), because the 1-unit leg settles through the right plate's 150 kΩ.
      - moderate

@@ -30,29 +30,45 @@ INPUT_COMMON_V = 0.75
 DECAY_FACTOR = 3.0
 # leaks below this apart move a 16384-cycle reading by well under 0.1 % of dVBE
 DECAY_ABSOLUTE = 1e-4
+# The decay run resolves 1 - p to a few 1e-6, and the charge that the summing switches inject
+# adds about 3.6e-6 per volt of u. From this leak on, p is taken from the decay.
+DECAY_RESOLVED = 1e-4
 
 # x = 0 with alternating feedback while the switched-capacitor common-mode loop settles, then
 # the measured steps, which hold u with x = +1 and Q = a at +0.5, -0.5 and +0.5 V
 SETTLE_STEPS = [(0.0, 1), (0.0, 0)] * 4 + [(0.0, 0)]
 MEASURED_STEPS = [(1.0, 1), (-1.0, 1), (-1.0, 1), (-1.0, 0), (1.0, 1), (1.0, 0), (1.0, 0), (1.0, 1)]
 
-# comparator staircase, one level a cycle
+# comparator staircases, one level a cycle
+# The coarse staircase rises through levels halfway between multiples of its step, so that a
+# threshold within half a step of zero puts the fine staircase about zero.
+COARSE_STEP_V = 4e-3
+COARSE_LEVELS = 40
 RAMP_V = 3e-3
 RAMP_CYCLES = 20
 RAMP_START_S = 3e-6
+
+# differential sweep of the operating-point gain run
+SWEEP_V = 20e-3
+SWEEP_POINTS = 21
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
     r"Unable to open input file|^Too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+CONVERGENCE = re.compile(r"operating point could not be simulated|Transient op failed|no convergence", re.I)
 
 
 class ExtractionError(RuntimeError):
     pass
 
 
-class TimestepError(ExtractionError):
+class ConvergenceError(ExtractionError):
+    pass
+
+
+class TimestepError(ConvergenceError):
     pass
 
 
@@ -63,20 +79,24 @@ class ModelParams:
     t: float
     a: float
     b: float
+    p_gain: float
     p_decay: float
+    p_from_decay: bool
     temperature_c: float
     ota_gain_db: float
+    gain_from_sweep: bool
     cs_f: float
     ci_f: float
     cp_f: float
     hysteresis_v: float
+    coarse_crossing_v: float
     ib_ota_a: float
     max_step_ns: float
 
     @property
     def decay_ratio(self):
         """(1 - p) of the gain formula over (1 - p) of the decay."""
-        return (1 - self.p) / (1 - self.p_decay)
+        return (1 - self.p_gain) / (1 - self.p_decay)
 
 
 # figures
@@ -170,6 +190,32 @@ def threshold_from_ramp(levels, bits):
     return (up + down) / 2, up - down
 
 
+def coarse_crossing(levels, bits):
+    """The level halfway across the one flip of a rising staircase."""
+    levels, bits = np.asarray(levels, float), np.asarray(bits, int)
+    if len(levels) != len(bits) or len(levels) < 3:
+        raise ExtractionError("too few comparator decisions on the coarse staircase")
+    if np.any(np.diff(levels) <= 0):
+        raise ExtractionError("the coarse staircase does not rise")
+    changes = np.flatnonzero(np.diff(bits) != 0)
+    if len(changes) == 0:
+        side = "below" if bits[0] else "above"
+        raise ExtractionError(f"0 flips on the coarse staircase: threshold {side} "
+                              f"{levels[0 if bits[0] else -1] * 1e3:+.1f} mV")
+    if len(changes) > 1:
+        raise ExtractionError(f"{len(changes)} flips on the coarse staircase where one was expected: noisy comparator")
+    index = changes[0]
+    if bits[index] != 0:
+        raise ExtractionError("bit is high below the threshold on the coarse staircase: comparator polarity swapped")
+    return (levels[index] + levels[index + 1]) / 2
+
+
+def fine_center(crossing):
+    """The coarse crossing on the grid of the fine staircase's levels."""
+    step = 2 * RAMP_V / RAMP_CYCLES
+    return round(crossing / step) * step
+
+
 def check_decay(p, p_decay, factor=DECAY_FACTOR, absolute=DECAY_ABSOLUTE):
     # the decay run resolves the leak to a few 1e-6, so it may even read a slight growth
     if abs(p - p_decay) < absolute:
@@ -181,6 +227,21 @@ def check_decay(p, p_decay, factor=DECAY_FACTOR, absolute=DECAY_ABSOLUTE):
         raise ExtractionError(f"1 - p from the gain ({1 - p:.3g}) and from the decay ({1 - p_decay:.3g}) "
                               f"differ by more than a factor of {factor:g} and by more than {absolute:g}")
     return ratio
+
+
+def leak_choice(p_gain, p_decay, resolved=DECAY_RESOLVED):
+    """p for the model, and whether it comes from the decay.
+
+    A decay of at least `resolved` gives p, whatever the gain formula says, since a leak that
+    the OTA gain does not cause shows in the decay alone. A smaller one is at the run's
+    resolution, so the gain formula gives p and the decay only checks it.
+    """
+    if 1 - p_decay < resolved:
+        check_decay(p_gain, p_decay)
+        return p_gain, False
+    if not p_decay > 0:
+        raise ExtractionError(f"p_decay = {p_decay:.6f}: the block run does not integrate")
+    return p_decay, True
 
 
 # simulator output
@@ -206,8 +267,8 @@ def read_values(text, names):
     return found
 
 
-def read_trace(path, names):
-    """A wrdata file with one time column and a header of vector names, as {name: array}.
+def read_trace(path, names, scale="time"):
+    """A wrdata file with one scale column and a header of vector names, as {name: array}.
 
     Lines that start with # are skipped.
     """
@@ -218,8 +279,8 @@ def read_trace(path, names):
     if not lines:
         raise ExtractionError(f"empty trace {path}")
     header = lines[0].split()
-    if header[:1] != ["time"] or any(name not in header for name in names):
-        raise ExtractionError(f"trace {path} has columns {header}, expected time and {names}")
+    if header[:1] != [scale] or any(name not in header for name in names):
+        raise ExtractionError(f"trace {path} has columns {header}, expected {scale} and {names}")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
@@ -228,7 +289,7 @@ def read_trace(path, names):
         raise ExtractionError(f"garbled trace {path}")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise ExtractionError(f"garbled trace {path}")
-    return {name: data[:, header.index(name)] for name in ["time", *names]}
+    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 def sample(trace, name, instants):
@@ -409,11 +470,36 @@ echo "deck_temp_c = $&deck_temp_c"
 """
 
 
-def gain_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm):
+def phase2_load(ib_ota, out_cm, sum_cm, sweep=False):
+    """The ota with Ci and Cs in the phase-2 connection, held at the common modes of the cycles run."""
     integrator = INTEGRATOR.read_text()
     cs_w, cs_l = instance_size(integrator, "xcs_p")
     ci_w, ci_l = instance_size(integrator, "xci_p")
-    return preamble("model ota gain in phase 2", header, netlist, temperature_c) + f"""
+    shift = f"{sum_cm - out_cm:.6f}"
+    drive = f"0.8 + 10 * ((v(out_p) + v(out_n)) / 2 - {out_cm:.6f})"
+    if sweep:
+        hold = f"""* The summing nodes sit half the swept difference off the held levels, so the loop
+* holds u near minus the difference and the ota inputs apart by u over the gain. Each
+* sweep starts at the held levels and runs out in the direction that polarity gives.
+vdifference difference 0 dc 0
+vpolarity polarity 0 dc 1
+bshift_p sumn shift_p v = {shift} + v(polarity) * v(difference) / 2
+bshift_n sump shift_n v = {shift} - v(polarity) * v(difference) / 2
+lhold_p out_p shift_p 1e12
+lhold_n out_n shift_n 1e12
+bcommon common_drive 0 v = {drive}
+lcommon common_drive cmfb 1e12
+* Started from zero, the operating point of a degraded ota can run off to no solution (the
+* pMOS cascodes on vss at -40 C), so the search starts from the held levels.
+.nodeset v(out_p)={out_cm:.6f} v(out_n)={out_cm:.6f} v(sump)={sum_cm:.6f} v(sumn)={sum_cm:.6f} v(cmfb)=0.8"""
+    else:
+        hold = f"""bshift_p sumn shift_p v = {shift}
+bshift_n sump shift_n v = {shift}
+lhold_p out_p shift_p 1e12
+lhold_n out_n shift_n 1e12
+bcommon common_drive 0 v = {drive}
+lcommon common_drive cmfb 1e12"""
+    return f"""
 vavdd avdd 0 {{vdd}}
 ven en_h 0 {{vdd}}
 venb enb_h 0 0
@@ -436,13 +522,24 @@ xcs_n sumn vrefn cap_cmim w={cs_w} l={cs_l}
 
 * The capacitor charges have no dc level, so inductors far below 1 Hz hold the output and
 * summing-node common modes of the block run.
-bshift_p sumn shift_p v = {sum_cm - out_cm:.6f}
-bshift_n sump shift_n v = {sum_cm - out_cm:.6f}
-lhold_p out_p shift_p 1e12
-lhold_n out_n shift_n 1e12
-bcommon common_drive 0 v = 0.8 + 10 * ((v(out_p) + v(out_n)) / 2 - {out_cm:.6f})
-lcommon common_drive cmfb 1e12
+{hold}
+"""
 
+
+def input_capacitance():
+    return """alter vdrive_p ac=0
+alter vdrive_n ac=0
+alter vprobe_p ac=0.5
+alter vprobe_n ac=-0.5
+ac lin 1 1meg 1meg
+let cp_ff = 1e15 * abs(imag(i(vprobe_p) / v(ota_p))) / (2 * pi * frequency)
+echo "cp_ff = $&cp_ff"
+"""
+
+
+def gain_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm):
+    return preamble("model ota gain in phase 2", header, netlist, temperature_c) + phase2_load(
+        ib_ota, out_cm, sum_cm) + """
 .control
 op
 let deck_temp_c = v(temperature)
@@ -454,30 +551,74 @@ let gain = mag((v(out_p) - v(out_n)) / (v(ota_p) - v(ota_n)))
 let ota_gain_db = db(gain)
 echo "ota_gain = $&gain"
 echo "ota_gain_db = $&ota_gain_db"
-alter vdrive_p ac=0
-alter vdrive_n ac=0
-alter vprobe_p ac=0.5
-alter vprobe_n ac=-0.5
-ac lin 1 1meg 1meg
-let cp_ff = 1e15 * abs(imag(i(vprobe_p) / v(ota_p))) / (2 * pi * frequency)
-echo "cp_ff = $&cp_ff"
-.endc
+""" + input_capacitance() + """.endc
 .end
 """
 
 
-def ramp_plan():
-    points = [(0, -RAMP_V)]
-    for k in range(2 * RAMP_CYCLES + 1):
+def gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm):
+    return preamble("model ota gain from operating points", header, netlist, temperature_c) + phase2_load(
+        ib_ota, out_cm, sum_cm, sweep=True) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+dc vdifference 0 {SWEEP_V:.6g} {2 * SWEEP_V / (SWEEP_POINTS - 1):.6g}
+let input = v(ota_p) - v(ota_n)
+let output = v(out_p) - v(out_n)
+wrdata gain_sweep_up.txt input output
+let deck_temp_c = v(temperature)[0]
+echo "deck_temp_c = $&deck_temp_c"
+alter vpolarity dc=-1
+dc vdifference 0 {SWEEP_V:.6g} {2 * SWEEP_V / (SWEEP_POINTS - 1):.6g}
+let input = v(ota_p) - v(ota_n)
+let output = v(out_p) - v(out_n)
+wrdata gain_sweep_down.txt input output
+""" + input_capacitance() + """.endc
+.end
+"""
+
+
+def sweep_traces(folder):
+    """Both halves of the gain sweep as one trace, the held point once."""
+    up, down = (read_trace(Path(folder) / f"gain_sweep_{half}.txt", ["input", "output"], scale="v-sweep")
+                for half in ("up", "down"))
+    return {name: np.concatenate([down[name][:0:-1], up[name]]) for name in ("input", "output")}
+
+
+def gain_from_sweep(trace):
+    """DC gain of the ota from the swept operating points, as the slope of output on input."""
+    inputs, outputs = trace["input"], trace["output"]
+    if len(inputs) != SWEEP_POINTS:
+        raise ExtractionError(f"{len(inputs)} operating points in the gain sweep, expected {SWEEP_POINTS}")
+    slope, intercept = np.polyfit(inputs, outputs, 1)
+    residual = outputs - (slope * inputs + intercept)
+    if not slope > 1:
+        raise ExtractionError(f"gain sweep slope {slope:.4g}: the ota does not amplify")
+    if np.max(np.abs(residual)) > 0.01 * np.ptp(outputs):
+        raise ExtractionError("the gain sweep is not linear over its span")
+    return float(slope)
+
+
+def staircase(levels):
+    """pwl points of a differential level that steps 500 ns before each comparator clock edge."""
+    points = [(0, levels[0])]
+    for k, level in enumerate(levels):
         edge = RAMP_START_S + k * CYCLE_S
-        level = -RAMP_V + 2 * RAMP_V * (k if k <= RAMP_CYCLES else 2 * RAMP_CYCLES - k) / RAMP_CYCLES
         points += [(edge - 500e-9, points[-1][1]), (edge - 498e-9, level)]
-    stop = RAMP_START_S + (2 * RAMP_CYCLES + 1) * CYCLE_S
-    return points, stop
+    return points, RAMP_START_S + len(levels) * CYCLE_S
 
 
-def threshold_deck(header, netlist, temperature_c, out_cm):
-    points, stop = ramp_plan()
+def coarse_plan():
+    return staircase((np.arange(COARSE_LEVELS) - (COARSE_LEVELS - 1) / 2) * COARSE_STEP_V)
+
+
+def ramp_plan(center=0.0):
+    return staircase([center - RAMP_V + 2 * RAMP_V * (k if k <= RAMP_CYCLES else 2 * RAMP_CYCLES - k) / RAMP_CYCLES
+                      for k in range(2 * RAMP_CYCLES + 1)])
+
+
+def threshold_deck(header, netlist, temperature_c, out_cm, plan=None, trace="threshold.txt", max_step="20n"):
+    points, stop = plan or ramp_plan()
     return preamble("model comparator threshold", header, netlist, temperature_c) + supplies() + f"""
 * comparator clock at avdd levels, high through phase 1
 vclock clock_source 0 pulse(0 {{vdd}} {RAMP_START_S:g} 2n 2n 470n {CYCLE_S:g})
@@ -502,14 +643,14 @@ cbit bit 0 20f
 * the header's option set: the whole-circuit set took 80 times longer here
 .save v(inp) v(inn) v(cmp) v(bit) v(q) v(temperature)
 .control
-tran 1n {stop:.9g} 0 20n
+tran 1n {stop:.9g} 0 {max_step}
 let level = v(inp) - v(inn)
 let clock = v(cmp)
 let decision = v(bit)
 let feedback = v(q)
 set wr_singlescale
 set wr_vecnames
-wrdata threshold.txt level clock decision feedback
+wrdata {trace} level clock decision feedback
 let deck_temp_c = v(temperature)[0]
 echo "deck_temp_c = $&deck_temp_c"
 .endc
@@ -530,6 +671,8 @@ def simulate(folder, name, text, expected_temperature, names=()):
     problems = ERROR.findall(text + errors.read_text(errors="replace"))
     if "Timestep too small" in errors.read_text(errors="replace") + text:
         raise TimestepError(f"ngspice stopped with a timestep error on {deck}; see {errors}")
+    if CONVERGENCE.search(text + errors.read_text(errors="replace")):
+        raise ConvergenceError(f"ngspice found no operating point on {deck}; see {errors}")
     if done.returncode != 0 or problems:
         raise ExtractionError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
     values = read_values(text, ["deck_temp_c", *names])
@@ -570,17 +713,65 @@ def cycle_figures(trace, t):
     }
 
 
-def ramp_figures(trace):
+def decisions(trace, count):
+    """Staircase level and comparator bit at each of count clock edges."""
     swing = trace["clock"].max()
     edges = rising_crossings(trace["time"], trace["clock"], swing / 2)
-    if len(edges) != 2 * RAMP_CYCLES + 1:
-        raise ExtractionError(f"{len(edges)} comparator clock edges, expected {2 * RAMP_CYCLES + 1}")
+    if len(edges) != count:
+        raise ExtractionError(f"{len(edges)} comparator clock edges, expected {count}")
     levels = sample(trace, "level", edges - 10e-9)
     bits = sample(trace, "decision", edges + SAMPLE_S) > 0.5 * trace["decision"].max()
     feedback = sample(trace, "feedback", edges + SAMPLE_S) > 0.5 * trace["feedback"].max()
     if np.any(bits != feedback):
         raise ExtractionError("q and bit of the comparator disagree")
-    return threshold_from_ramp(levels, bits.astype(int))
+    return levels, bits.astype(int)
+
+
+def ramp_figures(trace):
+    return threshold_from_ramp(*decisions(trace, 2 * RAMP_CYCLES + 1))
+
+
+def coarse_figures(trace):
+    return coarse_crossing(*decisions(trace, COARSE_LEVELS))
+
+
+def staircase_run(folder, name, header, netlist, temperature_c, expected, out_cm, plan):
+    """Decisions on one staircase, repeated once with a 1 ns maximum step where the run stops."""
+    for run, max_step in ((name, "20n"), (f"{name}_1ns", "1n")):
+        try:
+            simulate(folder, run, threshold_deck(header, netlist, temperature_c, out_cm, plan, f"{run}.txt", max_step),
+                     expected)
+            break
+        except TimestepError:
+            if max_step == "1n":
+                raise
+    return read_trace(Path(folder) / f"{run}.txt", ["level", "clock", "decision", "feedback"])
+
+
+def threshold(folder, header, netlist, temperature_c, expected, out_cm):
+    """t, the hysteresis and the coarse crossing, from the coarse and then the fine staircase."""
+    crossing = coarse_figures(staircase_run(folder, "threshold_coarse", header, netlist, temperature_c, expected,
+                                            out_cm, coarse_plan()))
+    fine = staircase_run(folder, "threshold", header, netlist, temperature_c, expected, out_cm,
+                         ramp_plan(fine_center(crossing)))
+    return (*ramp_figures(fine), crossing)
+
+
+def ota_gain(folder, header, netlist, temperature_c, expected, ib_ota, out_cm, sum_cm):
+    """DC gain and input capacitance of the ota, and whether they come from the operating-point sweep.
+
+    The small-signal run is taken where it finishes. Where it stops (timestep, no operating
+    point), the gain is the slope of the swept operating points instead.
+    """
+    try:
+        gain = simulate(folder, "gain", gain_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm),
+                        expected, ["ota_gain", "cp_ff"])
+        return gain["ota_gain"], gain["cp_ff"] * 1e-15, False
+    except ConvergenceError:
+        pass
+    values = simulate(folder, "gain_sweep", gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm),
+                      expected, ["cp_ff"])
+    return gain_from_sweep(sweep_traces(folder)), values["cp_ff"] * 1e-15, True
 
 
 def extract(folder, header, netlist, temperature_c=None):
@@ -611,24 +802,22 @@ def extract(folder, header, netlist, temperature_c=None):
     cycles = read_trace(folder / f"{name}.txt", ["u", "out_cm", "sum_cm", "phase1", "decision"])
     out_cm = float(cycles["out_cm"][-1])
 
-    simulate(folder, "threshold", threshold_deck(header, netlist, temperature_c, out_cm), expected)
-    t, hysteresis = ramp_figures(read_trace(folder / "threshold.txt", ["level", "clock", "decision", "feedback"]))
+    t, hysteresis, crossing = threshold(folder, header, netlist, temperature_c, expected, out_cm)
 
     steps = cycle_figures(cycles, t)
-    gain = simulate(folder, "gain", gain_deck(header, netlist, temperature_c, bias["ib_ota_ua"] * 1e-6,
-                                              steps["out_cm"], steps["sum_cm"]),
-                    expected, ["ota_gain", "ota_gain_db", "cp_ff"])
+    gain, cp, from_sweep = ota_gain(folder, header, netlist, temperature_c, expected, currents[0],
+                                    steps["out_cm"], steps["sum_cm"])
 
-    cs, ci, cp = bias["cs_ff"] * 1e-15, bias["ci_ff"] * 1e-15, gain["cp_ff"] * 1e-15
-    p, _ = leak_from_gain(gain["ota_gain"], cs, ci, cp)
+    cs, ci = bias["cs_ff"] * 1e-15, bias["ci_ff"] * 1e-15
+    p_gain, _ = leak_from_gain(gain, cs, ci, cp)
     holds = steps["holds"]
     p_decay = decay_from_holds(steps["before"][holds], steps["after"][holds], steps["common"][holds])
+    p, from_decay = leak_choice(p_gain, p_decay)
     g, a, b = step_parameters(steps["before"], steps["after"], steps["inputs"], steps["signs"], p)
-    params = ModelParams(p=p, g=g, t=t, a=a, b=b, p_decay=p_decay, temperature_c=expected,
-                         ota_gain_db=gain["ota_gain_db"], cs_f=cs, ci_f=ci, cp_f=cp, hysteresis_v=hysteresis,
-                         ib_ota_a=bias["ib_ota_ua"] * 1e-6, max_step_ns=max_step_ns)
-    check_decay(p, p_decay)
-    return params
+    return ModelParams(p=p, g=g, t=t, a=a, b=b, p_gain=p_gain, p_decay=p_decay, p_from_decay=from_decay,
+                       temperature_c=expected, ota_gain_db=20 * math.log10(gain), gain_from_sweep=from_sweep,
+                       cs_f=cs, ci_f=ci, cp_f=cp, hysteresis_v=hysteresis, coarse_crossing_v=crossing,
+                       ib_ota_a=currents[0], max_step_ns=max_step_ns)
 
 
 def report(params):
@@ -638,13 +827,17 @@ def report(params):
         f"t = {params.t:.6e}",
         f"a = {params.a:.6f}",
         f"b = {params.b:.6f}",
+        f"p_gain = {params.p_gain:.9f}",
         f"p_decay = {params.p_decay:.9f}",
-        f"decay_ratio = {params.decay_ratio:.3f}",
+        f"decay_ratio = {params.decay_ratio:.4g}",
+        f"p_from_decay = {int(params.p_from_decay)}",
         f"ota_gain_db = {params.ota_gain_db:.3f}",
+        f"ota_gain_from_sweep = {int(params.gain_from_sweep)}",
         f"cs_ff = {params.cs_f * 1e15:.2f}",
         f"ci_ff = {params.ci_f * 1e15:.2f}",
         f"cp_ff = {params.cp_f * 1e15:.2f}",
         f"hysteresis_mv = {params.hysteresis_v * 1e3:.4f}",
+        f"coarse_crossing_mv = {round(params.coarse_crossing_v * 1e3, 1) + 0.0:.1f}",
         f"ib_ota_ua = {params.ib_ota_a * 1e6:.4f}",
         f"cycles_max_step_ns = {params.max_step_ns:g}",
         f"temperature_c = {params.temperature_c:g}",

@@ -85,7 +85,7 @@ Only the agreeing fraction resolves a 10 mV offset or a 2 % gain error over 192 
 
 ### Model, trim and temperature
 
-The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quantizer u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))), with x and u in volts at the modulator input and the integrator output. model/extract.py takes its parameters at a corner from four short block runs through signoff's header and netlist: the bias point, 17 integrator cycles with the comparator (g, a, b and the decay of the state), a slow staircase on the comparator (t) and the OTA's DC gain with Cs, Ci and the summing-node capacitance (p). The model bench prints them at every corner.
+The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quantizer u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))), with x and u in volts at the modulator input and the integrator output. model/extract.py takes its parameters at a corner from short block runs through signoff's header and netlist: the bias point, 17 integrator cycles with the comparator (g, a, b and the decay of the state), two staircases on the comparator (t) and the OTA's DC gain with Cs, Ci and the summing-node capacitance. The coarse staircase rises through ±78 mV in 4 mV steps and the fine one rises and falls through ±3 mV in 0.3 mV steps about the coarse crossing, 81 comparator cycles in all, so an offset of several tens of millivolts is measured. Where the small-signal gain run stops, the gain is the slope of 21 swept operating points. p is the decay of the state wherever 1 − p reaches 1e-4, and otherwise the gain formula's value, which the decay then checks within a factor of 3. The model bench prints both values of p, which one the model takes (p_from_decay) and which run gave the gain (ota_gain_from_sweep) at every corner.
 
 The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the extracted core and the generator give ΔVBE in both swap states, block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
 
@@ -110,7 +110,7 @@ The trim refuses a capture, and names the check, when an engine line is missing,
 
 trim_reference runs both pairs of the reference model at ten ramp phases (0 to 0.9 of a step) and three integrator starting states (0, +0.3 and −0.4 V) through the RTL engine in Icarus, and its rows take the worst of the 30 trims. It also tries 46 bad captures: 26 edits of the RTL capture, and five garbles of the bitstream (0.1 % of the bits flipped, a 10-bit slip, the passes swapped, a stream cut in the falling pass, a falling v2 late by 100 steps) on each of four parameter sets, which go through the engine's reference counts (spotsigma/engine.py). tests/test_engine.py holds the RTL engine to those counts in a cocotb run under Icarus on the 30 ramps and four bitstream garbles.
 
-The leak flag p_flagged is set when p reads below 1 − 3.5·sqrt(step), 0.98703 on these ramps. It stands for p = 0.99, whose leak costs up to 2.17 °C (at 125 °C) of the ±2.5 °C temperature budget, and it is never set for p of 0.9998 and above. The ramp's slope, not the leak, ends the 011 run of a modulator with little leak, so p between 0.993 and 0.995 (0.54 to 0.56 °C) may read on either side, and p above 0.995 is not resolved. These figures come from the model: the readings from a sweep of 10 phases and 3 states on three sets of (g, t, a, b) through the engine's reference counts, the temperature cost from doc/leak_budget.py, the model (p, 1, 0, 1, −1) converting the typical ΔVBE of the ded1646 run:
+The leak flag p_flagged is set when p reads below 1 − 3.5·sqrt(step), 0.98703 on these ramps. It stands for p = 0.99, whose leak costs up to 2.17 °C (at 125 °C) of the ±2.5 °C temperature budget, and in that sweep it was never set for p of 0.9998 and above. The ramp's slope, not the leak, ends the 011 run of a modulator with little leak, so p between 0.993 and 0.995 (0.54 to 0.56 °C) may read on either side, and p above 0.995 is not resolved. These figures come from the model: the readings from a sweep of 10 phases and 3 states on three sets of (g, t, a, b) through the engine's reference counts, the temperature cost from doc/leak_budget.py, the model (p, 1, 0, 1, −1) converting the typical ΔVBE of the ded1646 run:
 
 | p | 0.99999 | 0.999 | 0.998 | 0.997 | 0.995 | 0.993 | 0.99 |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The leak flag p_flagged is set when p reads below 1 − 3.5·sqrt(step), 0.98703
 
 ### Logic
 
-spot_sigma_ctrl holds the sequencer and the characterization engine on one bit input. The engine counts from v1 (start_offset cycles into each ramp) until the count returns to zero after reaching 64 in the ramp's direction, keeps the extreme, and finds the longest run in which a six-bit running sum stays at +2. The processor reads the results through read_address.
+spot_sigma_ctrl holds the sequencer and the characterization engine on one bit input. The engine counts from v1 (start_offset cycles into each ramp), takes v2 where the count returns to zero after reaching 64 in the ramp's direction, keeps the extreme, sums the count over the four trend windows, and finds the longest run in which a six-bit running sum stays at +2. The processor reads the results through read_address.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -127,13 +127,24 @@ spot_sigma_ctrl holds the sequencer and the characterization engine on one bit i
 | start, mode, half_length, settle_length | in | 1, 2, 14, 8 | sequencer start, mode (sel), half length and settle cycles |
 | char_start | in | 1 | starts the engine on the rising and then the falling ramp |
 | ramp_length, start_offset | in | 20, 20 | cycles of each ramp (131072) and the place of v1 in each (7282, −0.8 V) |
-| read_address | in | 4 | result word, read_data follows one clock later |
+| read_address | in | 5 | result word (table below), read_data follows one clock later |
 | en, sel, swap | out | 1, 2, 1 | to the macro; held at en high, sel 0 and swap low while the engine runs |
 | busy, done | out | 1 | sequencer status |
-| char_busy, char_done, char_failed | out | 1 | engine status; char_failed when a count has not returned to zero by the end of its ramp |
-| read_data | out | 32 | words 0 to 3 first_sum, second_sum, first_count, second_count; 4 to 8 rising v1, v2, first and last 011 cycle, extreme; 9 to 13 the same for the falling ramp |
+| char_busy, char_done, char_failed | out | 1 | engine status; char_failed when a count has not returned to zero, or its end window has not closed, by the end of its ramp |
+| read_data | out | 32 | the result word at read_address |
 
-The flow (doc/flow.rst) takes spot_sigma_ctrl through the stock OpenROAD flow on sg13g2_stdcell at the slow and fast corners with a 5 % derate. The routed logic holds 4,055 cells on a 355 by 355 µm die, 0.056 mm² of cells, above the plan's 0.02 mm²; about half of it is flip-flops of the engine's twelve 20-bit results and counters.
+| read_address | read_data |
+|---|---|
+| 0 to 3 | first_sum, second_sum, first_count, second_count |
+| 4 to 8 | rising ramp: v1, v2, first and last 011 cycle, extreme |
+| 9 to 13 | falling ramp: the same |
+| 14 to 20 | rising ramp: extreme_first and extreme_last (first and last cycle at the extreme), start_low, start_high, end_open, end_low, end_high |
+| 21 to 27 | falling ramp: the same |
+| 28 to 31 | 0 |
+
+Cycles are counted from the first bit after char_start, so those of the falling ramp begin at ramp_length. start_low and start_high are the sums of the count over the 64 cycles from v1 and the 64 after, end_open is the cycle at which the returning count is back at 53 after having been 117 deep, and end_low and end_high are the sums over the 64 cycles from end_open and the 64 after. The count goes on past v2 until the end window closes, about 60 cycles later. The sums, the counts and the extremes are signed and read sign-extended to 32 bits.
+
+The flow (doc/flow.rst) takes spot_sigma_ctrl through the stock OpenROAD flow on sg13g2_stdcell at the slow and fast corners with a 5 % derate. In its run on the engine of commit 58d6d45 and the 28 result words above, synthesis gave 5,818 cells and 0.084 mm² of cell area, above the plan's 0.02 mm², and the routed block takes a 427 by 427 µm die. Its 804 flip-flops hold 47 % of the cell area, 480 of them for the engine's 24 results of 20 bits. The worst setup slack is 792.64 ns at the slow corner and the worst hold slack 0.123 ns at the fast corner, with no timing, routing, antenna or DRC violation.
 
 ### Block benches
 
@@ -230,15 +241,15 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Slip | Row |
 |---|---|---|
 | fault_circuit | the OTA's nMOS cascodes take their gates from the sink bias ib | ota_gain |
-| fault_circuit_model | the OTA's pMOS cascodes take their gates from vss, which drops the gain from 88 to 46 dB and moves the model's p from 0.999991 to 0.99874 at typical (model bench) | temperature_error |
+| fault_circuit_model | in phase 2 the gate plates of the two switched CMFB capacitors go to the summing nodes in place of cmfb, so each capacitor takes a part of the integrator's state every cycle while the OTA alone keeps its gain. The model bench takes p from the decay, 0.953 at each corner against 0.99999 from the gain formula, and temperature_error reads +21.9 °C at typical (`signoff sim` of model and tempsense in a patched copy) | temperature_error |
 | fault_layout | the Magic script picks the 1-unit by its column, so three units drive the 1-unit leg (signoff/sense_core.toml) | lvs |
 | fault_logic | the engine takes the first return of the count to zero as v2, without the 64-count arming | logic_bench |
 
-fault_circuit_model does not pass: signoff needs its row to go from pass to fail, and instead the block run of the faulty OTA's DC gain stops with a timestep error at −40 °C, the first temperature of the bench, so the row gives no value, and the moved p does not move the figure. Model conversions with the typical ΔVBE show why: a leak of 1.3e-3 moves the temperature by 0.05 K, and the row is missed only once p falls to about 0.99 (2.5 K at 125 °C), an OTA gain near 28 dB.
+fault_circuit_model is a slip that the OTA's own benches cannot see, since the OTA alone keeps its gain. The model bench measures its leak from the decay of the integrator state, and only p moves the temperature reading after chopping and the 27 °C scale: a leak of 1.3e-3 moves it by 0.05 °C, p = 0.99 by 2.2 °C at 125 °C (doc/leak_budget.py), and this slip by about 22 °C.
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists five open items. The spec check takes 58 to 83 minutes on 8 cores over three clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). fault_circuit_model stops a block run instead of moving its row (Planted faults). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V. The trim's v0 is judged on one ramp phase. On ramps at other sub-step phases the first return of the count misses the bound, and the estimator that holds it in a model sweep (doc/attempts/trim_v0.rst) is not built in the engine yet. The specification names cocotb for the tests, and no cocotb test of the engine is built yet.
+Every part of the specification is built. signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over three clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
