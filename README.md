@@ -18,7 +18,7 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
              +-------------------------------+   q, qb    | level shift     |
  clk, en, sel, swap (dvdd) --> level_up --> clock_gen --> phases
  spot_sigma_ctrl (dvdd logic): sequencer (en, sel, swap, triangular decimation of each half)
-                                and characterization engine (v1, v2, extreme, 011 run of each ramp)
+                                and characterization engine (v1, v2, extreme, 011 run, trend sums)
 ```
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datasheet` from the run named under Results.
@@ -108,7 +108,7 @@ The trim refuses a capture, and names the check, when an engine line is missing,
 | rising and falling gains agree | 1 % |
 | rising and falling v0 lie within twice the lag p/(1 − p), with p clipped at the floor below, plus 8 steps | at most 160 steps |
 
-trim_reference runs both pairs of the reference model at ten ramp phases (0 to 0.9 of a step) and three integrator starting states (0, +0.3 and −0.4 V) through the RTL engine in Icarus, and its rows take the worst of the 30 trims. It also tries 46 bad captures: 26 edits of the RTL capture, and five garbles of the bitstream (0.1 % of the bits flipped, a 10-bit slip, the passes swapped, a stream cut in the falling pass, a falling v2 late by 100 steps) on each of four parameter sets, which go through the engine's reference counts (spotsigma/engine.py). tests/test_engine.py holds the RTL engine to those counts in a cocotb run under Icarus on the 30 ramps and four bitstream garbles.
+trim_reference runs both pairs of the reference model at ten ramp phases (0 to 0.9 of a step) and three integrator starting states (0, +0.3 and −0.4 V) through the RTL engine in Icarus, and its rows take the worst of the 30 trims. It also tries 46 bad captures: 26 edits of the RTL capture, and five garbles of the bitstream (0.1 % of the bits flipped, a 10-bit slip, the passes swapped, a stream cut in the falling pass, a falling v2 late by 100 steps) on each of four parameter sets, which go through the engine's reference counts (spotsigma/engine.py). tests/test_engine.py holds the RTL engine to those counts in a cocotb run under Icarus on the 30 ramps, four bitstream garbles and five short streams that reach the ends of its sequence (about 4 minutes of `make test`).
 
 The leak flag p_flagged is set when p reads below 1 − 3.5·sqrt(step), 0.98703 on these ramps. It stands for p = 0.99, whose leak costs up to 2.17 °C (at 125 °C) of the ±2.5 °C temperature budget, and in that sweep it was never set for p of 0.9998 and above. The ramp's slope, not the leak, ends the 011 run of a modulator with little leak, so p between 0.993 and 0.995 (0.54 to 0.56 °C) may read on either side, and p above 0.995 is not resolved. These figures come from the model: the readings from a sweep of 10 phases and 3 states on three sets of (g, t, a, b) through the engine's reference counts, the temperature cost from doc/leak_budget.py, the model (p, 1, 0, 1, −1) converting the typical ΔVBE of the ded1646 run:
 
@@ -193,7 +193,7 @@ The project needs these tools on the machine, where the `chip` image has them: `
 | benches/ | ngspice decks, the d_cosim harness of the sequencer and its Icarus wrapper |
 | spotsigma/ | decimation, trim, conversion law, the command benches (mean192, tempsense, trim), the post-processing of the whole-circuit decks, the flow report reader and the datasheet generator |
 | signoff/ | sign-off configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits and the pending list |
-| tests/ | pytest tests of every measurement, with their cases, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of every measurement, with their cases, the cocotb test of the engine (engine_cocotb.py, run by test_engine.py), and the planted faults in tests/faults/ |
 | doc/ | datasheet and its curves, design review, design notes, the logic flow and the recorded attempts |
 
 ## Ports of the macro
