@@ -25,19 +25,19 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit ded1646 (24 December 2026, 8 cores, empty HOME), copied here as signoff wrote it; the clean-clone run of e7a0744, whose sources differ from it in documents only, gave the same table, and so did that of 2acb1a0 (24 December 2026), which writes two lengths of the layout script as expressions and gives the same GDS on every layer (a KLayout XOR of the two layouts). The later commits change documents and signoff/pending, and one of them (dcd724d) links the co-simulated program of a command bench into its run folder under a lower-case name. The clean-clone run of d5b43f3, in a folder whose path holds a capital, ended in SIGNOFF FAIL for signoff/spot_sigma.toml because ngspice lower-cases the d_cosim line, so all nine mean192 runs gave no figure (design notes, whole-circuit simulation); the other 22 rows held and the sense_core configuration passed. After the fix, mean192 gave its three rows at typical in a clone at such a path, and the whole of .ci/run has not been run on it. That run ended in SIGNOFF PASS for signoff/sense_core.toml. For signoff/spot_sigma.toml every row held (spec 25 of 25), and it ended in SIGNOFF OPEN on the one planted fault that signoff/pending lists: fault_circuit_model stops the faulty OTA's block run instead of moving temperature_error, which signoff rightly does not count as caught (Planted faults). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit dcd9aca (24 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals), copied here as signoff wrote it. The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, whose spec check held all 25 rows and whose three planted faults were each caught (the layout fault is caught in the sense_core configuration). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
 
-The mismatch rows moved against the run of 7a9367f by more than the change of the drawn core explains: the core now holds 8 dummy devices in place of 32, and the kit draws each device's mismatch with agauss in netlist order from the sample's seed, so each fixed-seed sample gives other numbers to the devices drawn after the removed ones, and the samples are other samples. The ΔVBE 3σ went from 0.409 to 0.374 % and the monitor code's σ over 8 samples from 0.0057 to 0.0027 FS (the 8 codes fall on 3 steps of the 64-cycle reading, 0.2426 to 0.2500 FS); the nominal rows held to their resolution (design review, W7).
+The mismatch rows changed in the run of ded1646 against that of 7a9367f by more than the change of the drawn core explains: the core holds 8 dummy devices in place of 32, and the kit draws each device's mismatch with agauss in netlist order from the sample's seed, so each fixed-seed sample gives other numbers to the devices drawn after the removed ones, and the samples are other samples. The ΔVBE 3σ went from 0.409 to 0.374 % and the monitor code's σ over 8 samples from 0.0057 to 0.0027 FS (the 8 codes fall on 3 steps of the 64-cycle reading, 0.2426 to 0.2500 FS); the nominal rows held to their resolution (design review, W7). Against the run of ded1646, the offset left after the trim fell from 0.00121 to 9e-05 mV with v0 from the trend of the count, the temperature error at slow_cold moved from −0.6176 to −0.6097 °C, a change whose cause was not traced, and the figures of the logic flow follow the larger engine (doc/flow.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 | 0.000629 | FS | slow_cold vin_fs=-0.5 | 0 | 0.000629 | met on the schematic |
+| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 | 0.000612 | FS | slow_cold vin_fs=-0.5 | 1e-06 | 0.000612 | met on the schematic |
 | Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000221 | FS | typical | 0.000221 | 0.000221 | met on the schematic |
 | Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22517 | mW | typical | 0.22517 | 0.22517 | met on the schematic |
 | Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1934 | mV | typical, 3sigma of 20 samples | -6.1934 | 5.0438 | met on the schematic |
-| Offset left after the ramp trim (model) | at most 0.3 | 0.00121 | mV | slow_cold | 0.00038 | 0.00121 | met on the schematic |
+| Offset left after the ramp trim (model) | at most 0.3 | 9e-05 | mV | fast_hot | 4e-05 | 9e-05 | met on the schematic |
 | dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27093 | % | fast_hot temp=125 | -0.14719 | 0.27093 | met on the schematic |
 | dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.37424 | % | typical temp=125, 3sigma of 20 samples | -0.34071 | 0.37424 | met on the schematic |
 | OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 87.581 | dB | slow_cold | 87.581 | 89.19 | met on the schematic |
@@ -46,19 +46,19 @@ The mismatch rows moved against the run of 7a9367f by more than the change of th
 | PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.892 | us | fast_hot | 3.7846 | 21.892 | met on the schematic |
 | Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82686 | V | slow_cold | 0.63846 | 0.82686 | met on the schematic |
 | Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72966 | V | slow_cold | 0.63967 | 0.72966 | met on the schematic |
-| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 | -0.6176 | C | slow_cold | -0.6176 | 0.3044 | met on the schematic |
-| Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.6176 | C | slow_cold | -0.6176 | 0.3044 | met on the schematic (stretch) |
+| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 | -0.6097 | C | slow_cold | -0.6097 | 0.3044 | met on the schematic |
+| Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.6097 | C | slow_cold | -0.6097 | 0.3044 | met on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.27941 | FS | slow_cold temp=27 | 0.27941 | 0.27941 | measured on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.21691 | FS | fast_hot temp=27 | 0.21691 | 0.21691 | measured on the schematic (stretch) |
 | nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0027353 | FS | typical, sigma of 8 samples | 0.0027353 | 0.0027353 | measured on the schematic (stretch) |
-| Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 | 0.8177 |  | typical | 0.8177 | 0.8177 | met |
-| Trim on the reference model: gain error | at most 1 | 0.0062 | % | typical | 0.0062 | 0.0062 | met |
-| Trim on the reference model: leak error | at most 0.02 | 0.001284 |  | typical | 0.001284 | 0.001284 | met |
+| Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 | 0.5708 |  | typical | 0.5708 | 0.5708 | met |
+| Trim on the reference model: gain error | at most 1 | 0.0091 | % | typical | 0.0091 | 0.0091 | met |
+| Trim on the reference model: leak error | at most 0.02 | 0.001407 |  | typical | 0.001407 | 0.001407 | met |
 | Truncated or garbled captures that the trim accepted | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 | 792.38 | ns | typical | 792.38 | 792.38 | met |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1263 | ns | typical | 0.1263 | 0.1263 | met |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 | 792.64 | ns | typical | 792.64 | 792.64 | met |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1226 | ns | typical | 0.1226 | 0.1226 | met |
 | Routing, DRC and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Sensing core area, reported | no limit | 33958 | um2 | the bounding box of sense_core | 33958 | 33958 | measured (stretch) |
 
@@ -213,26 +213,26 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-Wall time of each run in the clean-clone run named under Results, from its first file to its last, with up to eight runs side by side on 8 cores (read from the run folders' file times). Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The whole of .ci/run took 3772 s (63 minutes), of which the spec check of spot_sigma took 3469 s (58 minutes) and its planted faults 272 s. The command benches (mean192, tempsense, trim) include their block runs and model runs. The last column is the whole-circuit transistor run alone (its deck to its log) over its length in 1 µs clock cycles (mean192 237, function 301, monitor 109, stress 119), from the least to the greatest over the bench's runs.
+Wall time of each run in the clean-clone run named under Results, from its first file to its last, with up to eight runs side by side on 8 cores (read from the run folders' file times). Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The whole of .ci/run took 4785 s (80 minutes), of which the tests took 4 minutes (the cocotb run of the engine most of it), the spec check of spot_sigma 3929 s (65 minutes) and its planted faults 597 s. The command benches (mean192, tempsense, trim, trim_reference) include their block runs and model runs. The last column is the whole-circuit transistor run alone (its deck to its log) over its length in 1 µs clock cycles (mean192 237, function 301, monitor 109, stress 119), from the least to the greatest over the bench's runs.
 
 | Bench | Runs | Longest run (min) | Sum (min) | CPU s a cycle |
 |---|---|---|---|---|
-| mean192 | 9 | 26.2 | 226.9 | 5.4 to 6.4 |
-| monitor | 10 | 11.3 | 108.2 | 5.7 to 6.2 |
-| function | 1 | 30.4 | 30.4 | 6.1 |
-| stress | 3 | 9.7 | 28.1 | 4.5 to 4.9 |
-| offset | 20 | 1.1 | 21.2 | |
-| tempsense | 3 | 4.9 | 14.5 | |
-| flow | 1 | 6.7 | 6.7 | |
-| trim | 3 | 0.9 | 2.7 | |
-| dvbe | 69 | 0.0 | 2.3 | |
-| logic | 1 | 0.6 | 0.6 | |
-| startup | 3 | 0.1 | 0.3 | |
-| ota | 3 | 0.0 | 0.0 | |
-| trim_reference | 1 | 0.0 | 0.0 | |
+| mean192 | 9 | 27.7 | 239.8 | 6.1 to 6.7 |
+| monitor | 10 | 11.7 | 111.3 | 5.9 to 6.4 |
+| stress | 3 | 12.1 | 34.7 | 5.7 to 6.1 |
+| function | 1 | 33.8 | 33.8 | 6.7 |
+| offset | 20 | 1.3 | 22.1 | |
+| tempsense | 3 | 6.5 | 18.8 | |
+| flow | 1 | 10.6 | 10.6 | |
+| trim | 3 | 1.4 | 4.2 | |
+| dvbe | 69 | 0.1 | 3.4 | |
+| logic | 1 | 0.9 | 0.9 | |
+| trim_reference | 1 | 0.9 | 0.9 | |
+| startup | 3 | 0.2 | 0.5 | |
+| ota | 3 | 0.0 | 0.1 | |
 | logic_reset | 1 | 0.0 | 0.0 | |
 
-The runs add up to 442 minutes, so on 8 cores the spec check cannot end before 55 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 4.5 to 6.4 s of CPU time, and it is not met (signoff/pending). The same decks took longer in the other two clean-clone runs: e7a0744 took 4132 s for the spec check with runs of 530 minutes (mean192's longest 33.1 minutes, the function run 35.7), and 2acb1a0 4986 s with runs of 636 minutes (mean192's longest 41.1 minutes, the function run 41.5, 8.3 to 10.1 s a cycle), and its whole .ci/run 5307 s. Their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found, and the table gives the fastest run's figures, not a bound. The run of 7a9367f took 4684 s. Two changes stand between them: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 here). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
+The runs add up to 481 minutes, so on 8 cores the spec check cannot end before 60 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 5.7 to 6.7 s of CPU time, and it is not met (signoff/pending). Over the clean-clone runs of the same whole-circuit decks the spec check took 58 minutes (ded1646, 442 minutes of runs, 4.5 to 6.4 s a cycle), 65 (dcd9aca), 69 (e7a0744) and 83 (2acb1a0, 636 minutes of runs, 8.3 to 10.1 s a cycle), and their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found. The run of 7a9367f took 4684 s. Two changes stand between it and the later runs: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 in that of ded1646). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
 
 ## Planted faults
 
@@ -249,7 +249,7 @@ fault_circuit_model is a slip that the OTA's own benches cannot see, since the O
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over three clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
+Every part of the specification is built. signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over four clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
