@@ -4,7 +4,7 @@ This is the reference that the engine's cocotb test holds the RTL to. It is writ
 the counts' definitions with numpy, not from the RTL's registers.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -33,6 +33,10 @@ class PassCounts:
     end_high: int
     returned: bool
     closed: bool
+
+
+# the results that the RTL reports for each pass, in this order
+RESULTS = tuple(field.name for field in fields(PassCounts) if field.name not in ("returned", "closed"))
 
 
 def longest_run(bits, offset):

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from spotsigma.engine import ARM_COUNT, HALF_WINDOW, PASSES, characterize
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH_SOURCES = ("model/ramp_tb.sv", "model/spot_sigma_model.sv", "rtl/spot_sigma_char.sv")
 
@@ -23,8 +25,6 @@ FULL_SCALE_V = 1.0
 CLOCK_HZ = 1e6
 RAMP_LENGTH = 2 ** 17
 START_LEVEL_V = 0.8
-ARM_COUNT = 64
-PASSES = ("rising", "falling")
 
 # a stable 011 run spans at least eight periods
 MIN_RUN_BITS = 24
@@ -33,9 +33,6 @@ MIN_RUN_BITS = 24
 FIXED_APART_STEPS = 8
 
 GAIN_AGREEMENT = 0.01
-
-# trend windows of the engine
-HALF_WINDOW = 64
 
 # The tester runs two ramp pairs, the second half a step on, because the trend of one pair
 # still rounds with the modulator's limit cycles at some ramp phases.
@@ -456,15 +453,13 @@ def model_ramp_bits(params, length=RAMP_LENGTH, phase=0.0, u0=0.0, peak=0.9):
 
 def stream_capture(bits, length=RAMP_LENGTH, start_level=START_LEVEL_V, phase=0.0, peak=0.9):
     """Capture text of the engine's counts (spotsigma/engine.py) on a bitstream, as the testbench prints it."""
-    from spotsigma import engine
-
     step = 2 * peak / length
     offset = int((peak - start_level) / step + 0.5)
     done = len(bits) == 2 * length
     if not done:
         # a stream cut short never finishes the falling pass
         bits = np.concatenate([bits, np.zeros(2 * length - len(bits), dtype=np.int8)])
-    counts = engine.characterize(bits, length, offset)
+    counts = characterize(bits, length, offset)
     lines = []
     for name, first_index, start_v, step_v in (("rising", 0, -peak + step * phase, step),
                                                 ("falling", length, peak - step * phase, -step)):

@@ -7,12 +7,10 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge
 
 from spotsigma import engine
 
-FIELDS = ("v1", "v2", "extreme", "first", "last", "extreme_first", "extreme_last",
-          "start_low", "start_high", "end_open", "end_low", "end_high")
 SIGNED = ("extreme", "start_low", "start_high", "end_low", "end_high")
 
 
@@ -46,7 +44,7 @@ async def run_engine(dut, bits, ramp_length, start_offset):
 def engine_results(dut, width):
     results = {}
     for name in engine.PASSES:
-        results[name] = {field: int(getattr(dut, f"{name}_{field}").value) for field in FIELDS}
+        results[name] = {field: int(getattr(dut, f"{name}_{field}").value) for field in engine.RESULTS}
         for field in SIGNED:
             results[name][field] = signed(results[name][field], width)
     return results, int(dut.done.value), int(dut.failed.value)

@@ -17,9 +17,7 @@ def start_offset(length):
 
 def expected(bits, length, passes=engine.PASSES):
     counts = engine.characterize(bits, length, start_offset(length))
-    fields = ("v1", "v2", "extreme", "first", "last", "extreme_first", "extreme_last",
-              "start_low", "start_high", "end_open", "end_low", "end_high")
-    results = {name: {field: getattr(counts[name], field) for field in fields} for name in passes}
+    results = {name: {field: getattr(counts[name], field) for field in engine.RESULTS} for name in passes}
     failed = int(not all(counts[name].returned and counts[name].closed for name in engine.PASSES))
     return {"results": results, "done": 1, "failed": failed}
 
