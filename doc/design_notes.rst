@@ -192,7 +192,7 @@ Whole-circuit simulation
      - None yet. The figures are read long after the supply ramp, the start-up and the settle cycles of the sequencer, and the function bench, with the same start, had no such note.
    * - Whole-macro power-up with en, sel and swap from bench sources at reltol 1e-3 (benches/powerup.sp: en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd) stopped with "timestep too small" in the supply ramp (avdd 0.5 to 0.9 V), at enable and at clock edges, at every corner with a 20 ns maximum step.
      - The whole solution turns NaN within one time step, at a switching event: a level shifter or latch resolving as avdd passes the thresholds, a clock edge, or enable. The npn13G2 named in the message is the first device that reports non-convergence, not the origin: in the en-with-the-supplies case at slow_cold, the run stops at 0.77 µs with the kit's devices, with Gummel-Poon transistors in place of the kit's npn13G2, and with ideal resistors in place of the r3_cmc models; at typical the two substitutions move the stop from 0.66 µs to 2.0 and 4.1 µs. After the stop every device reads NaN (``show all``). The Sparse solver in place of KLU, cshunt of 1 fF on every node, trtol 1 without XSPICE and reltol 1e-4 each left some cases stopping; which case stops changes with any change of the step sequence. The same symptom is open on the kit (IHP-Open-PDK issue 765, "Convergence issues in transient simulation with switched HBT devices"), where convergence also needed a short time step.
-     - The power-up bench runs the whole-circuit option set (gear, reltol 1e-3, KLU, gmin 1e-10) with trtol 1, as XSPICE sets it in the sequencer decks, where ngspice's default trtol of 7 had been in force because the bench has no XSPICE device, and a 1 ns maximum step; the floating inner nodes are fixed (entries above). All four cases then start at every corner (make powerup on the extracted core: worst 9.5 µs at typical, 7.7 µs at slow_cold, 12.1 µs at fast_hot; sg13_lv nodes at most 0.57 V). With the 1 ns step at trtol 7, after_1us still stopped at slow_cold (14.0 µs) and fast_hot (23.0 µs); with 20 ns at trtol 1, with_supplies stopped at slow_cold. The functional decks keep their 20 ns step.
+     - The power-up bench runs the whole-circuit option set (gear, reltol 1e-3, KLU, gmin 1e-10) with trtol 1, as XSPICE sets it in the sequencer decks, where ngspice's default trtol of 7 had been in force because the bench has no XSPICE device, and a 1 ns maximum step; the floating inner nodes are fixed (entries above). All four cases then start at every corner (make powerup on the extracted core: worst 9.5 µs at typical, 7.7 µs at slow_cold, 12.1 µs at fast_hot, and avdd 10 µs before dvdd in 7.6, 5.7 and 10.7 µs; sg13_lv nodes at most 0.57 V). With the 1 ns step at trtol 7, after_1us still stopped at slow_cold (14.0 µs) and fast_hot (23.0 µs); with 20 ns at trtol 1, with_supplies stopped at slow_cold. The functional decks keep their 20 ns step.
    * - With the generator's injector and the multiplexer's stack nodes changed, the stress bench (trapezoidal, reltol 1e-4, no XSPICE device, so trtol 7) stopped with "timestep too small" at node clk_h at 61 µs at typical, and at 19 µs with trtol 1 under trapezoidal or gear at reltol 1e-4.
      - The same NaN solution at a clock edge as in the power-up cases.
      - The stress bench runs the whole-circuit option set with trtol 1 (gear, reltol 1e-3, KLU, gmin 1e-10), which ran through at typical before the monitor was resized (lv_max_v 0.69 V, plate_max_v 1.46 V); the clean-clone run named in the README covers the committed circuit at every corner.

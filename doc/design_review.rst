@@ -156,12 +156,12 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V5
      - The macro's simulation is fragile at start, and the avdd-before-dvdd ramp of the whole macro was open.
      - serious
-     - Fixed. The cause is a solution that turns NaN within one time step at a switching event (latch or level-shifter regeneration in the ramp, enable, clock edges): substituting ideal resistors or Gummel-Poon transistors moved or kept the stop, and the same symptom is open on the kit (IHP-Open-PDK issue 765). The power-up and stress benches had run at ngspice's default trtol of 7, since they hold no XSPICE device, while the sequencer decks run at trtol 1. Every whole-circuit deck now runs one option set: gear, reltol 1e-3, KLU, gmin 1e-10, trtol 1; the power-up bench adds a 1 ns maximum step. The floating nodes that left the rails at enable are fixed (the generator's injector node at −4.5 V, the multiplexer's stack nodes at −3.7 and +4.8 V), the sink drains are clamped, and the plates and summing nodes are parked while disabled. All four cases (en with the supplies, 1 µs and 20 µs after them, avdd 10 µs before dvdd) start at every corner: avdd first in 7.6, 5.7 and 10.7 µs at typical, slow_cold and fast_hot, the worst case 12.1 µs.
-     - ``make powerup`` on the extracted core (outside CI), recorded in the design notes; stress and ptat_startup in CI
+     - Fixed. Every whole-circuit deck runs one option set (gear, reltol 1e-3, KLU, gmin 1e-10, trtol 1), the floating nodes that left the rails at enable are fixed, and the plates and summing nodes are parked while disabled. The cause and the runs are in the design notes (whole-circuit simulation).
+     - ``make powerup`` on the extracted core (outside CI): all four cases start at every corner; stress and ptat_startup in CI
    * - V6
      - CI's spec check took 63 minutes on 8 cores against an aim of 30.
      - moderate
-     - Not met; three attempts are recorded in doc/attempts/ci_time.rst. A 64-cycle monitor reading in place of 128 (about 58 CPU-minutes), functional decks that stop 2 µs after their last counted bit (about 7 CPU-minutes). A cycle costs about 700 accepted and 300 rejected time points in four clusters at the clock edges; ngspice's trtol of 7 in place of the 1 it takes under XSPICE, six times faster, stopped the supply ramp at every corner and, switched on after the start-up, stopped at a clock edge, and trapezoidal integration in the functional decks stopped at clock edges once the plates were parked. The clean-clone spec check took 3842 s (64 minutes) before these cuts, against 4041 s before the core was drawn, and 3534 s (59 minutes) after them in the run of b060374, so the 45-minute aim is not met. At typical, the plain 192-bit mean read no error at any of the three inputs before and after the shorter monitor reading. Its triangular reading read exactly 0 and 0.5 at 0 and +0.5 FS before (schematic core) and after, and −0.4970 at −0.5 FS after. function_typical read 0.000248 FS before and 0.000019 FS after, both within its 1e-3 FS resolution. The monitor codes moved by 2 to 4 counts of the 64-cycle window (0.4186 to 0.4118 FS at slow_cold, 0.3485 to 0.3346 FS at fast_hot), between runs that also differ in the circuit (drawn core, parked plates), so the effect of the shorter window alone was not isolated. At typical without mismatch the nMOS monitor code read 0.3845 FS over 128 cycles before and 0.3860 FS over 64 cycles after (one count is 0.0037 FS), with mon_n at 0.3832 V in both runs. A mean192 run at typical, +0.5 FS, with this commit's circuit (generator, multiplexer and monitor changed) read a plain mean of 0.5 (raw_error_fs 0) and a triangular reading of 0.49702 FS against 0.5 before; that run changes the circuit as well as the stop time, so the stop time alone was not isolated. The clean-clone run named in the README gives every row after these cuts.
+     - Not met. The cuts and the attempts on the cost of a cycle are in doc/attempts/ci_time.rst, and ci:spec_minutes stays on signoff/pending.
      - CI wall time and the CPU table in the README
 
 Review of the drawn core and the model

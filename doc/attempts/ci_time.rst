@@ -49,6 +49,8 @@ Attempts
      - Fewer cycles where a row allows it
      - The monitor reading went from 128 to 64 cycles (about 58 CPU-minutes saved). The three functional decks stop 2 µs after their last counted bit instead of 6 µs (237, 109 and 301 µs), about 7 CPU-minutes. The 32 settle cycles stay: the select-change run (``make select_change``) shows agreement within one count at 32 cycles, and no shorter settle was run. A 2 ns maximum step, tried for the power-up cases, cost 26 % more time on the 45 µs mean192 run (313 s against 248 s). cshunt (1 fF on every node) and the Sparse solver in place of KLU were tried on the power-up cases and did not change their stops.
 
+The cuts of A3 moved no figure beyond its resolution. The clean-clone spec check took 3842 s before them and 3534 s after them (run of b060374), against 4041 s before the core was drawn. At typical the plain 192-bit mean read no error at any of the three inputs before and after. Its triangular reading read exactly 0 and 0.5 at 0 and +0.5 FS before (schematic core) and after, and −0.4970 at −0.5 FS after. function_typical read 0.000248 FS before and 0.000019 FS after, both within its 1e-3 FS resolution. At typical without mismatch the nMOS monitor code read 0.3845 FS over 128 cycles and 0.3860 FS over 64 cycles (one count is 0.0037 FS), with mon_n at 0.3832 V in both runs. At slow_cold and fast_hot the monitor codes moved by 2 to 4 counts (0.4186 to 0.4118 FS and 0.3485 to 0.3346 FS), between runs that also differ in the circuit (drawn core, parked plates), so the effect of the shorter window alone was not isolated there.
+
 Attempts on the cause
 ---------------------
 
