@@ -35,8 +35,8 @@ xmn_upper_c upper_s2 en_h vss vss sg13_hv_nmos w=1.5u l=3u ng=1 as=0.6p ad=0.6p 
 xmp_upper_a pick_upper_b sel1_h avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmp_upper_b pick_upper_b pick_lower_b avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmp_upper_c pick_upper_b en_h avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* inner stack nodes held at their rail while disabled; floating, the channel charge of the
-* long stack devices kicked them to -3.7 V (lower_s1) and +4.8 V (upper_s2) at enable
+* inner stack nodes held at their rail while disabled
+* Floating, they take the channel charge of the long stack devices at enable and leave the rails by volts.
 xmp_park_lower lower_s1 en_h avdd avdd sg13_hv_pmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmn_park_upper upper_s2 enable_b vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmn_upper pick_upper pick_upper_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u

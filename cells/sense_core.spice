@@ -66,11 +66,8 @@ xmmpc2 cmp vbc smp2 avdd sg13_hv_pmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.8u pd
 xmmpl mon_p vss cmp avdd sg13_hv_pmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * process monitors
-* nmos 6/2 um: 12 um2 for about 2.2 mV of mismatch, at a current density low enough that its
-* VGS follows the threshold, 0.22 V (fast) to 0.28 V (slow) at 27 C; a 1/2 um device gave
-* 4.8 mV and 0.35 to 0.42 V: 5 sigmas between the corners against 10 (block runs); on the
-* modulator's 64-cycle code the clean-clone run read 3.4 sigmas, set by the code's step and
-* the modulator's offset (doc/attempts/monitor_separation.rst)
+* nmos 6/2 um: 12 um2 against mismatch, at a current density low enough that its vgs
+* follows the threshold
 xmonn mon_n mon_n vss vss sg13_lv_nmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmonp vss vss mon_p mon_p sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
