@@ -1,9 +1,4 @@
-"""Temperature error after the 27 C trim: the model fed with the transistor dVBE.
-
-At each temperature the extracted sensing core and the PTAT generator give dVBE in both
-swap states, block runs give the model's parameters, and the model makes one chopped
-conversion of 16384 cycles. One ramp trim at 27 C and the fixed law give the temperature.
-"""
+"""Temperature error after the 27 C trim: the model fed with dVBE as Cs samples it."""
 
 import sys
 from pathlib import Path
@@ -17,6 +12,15 @@ SETTLE = 32
 HALF = 8192
 GAP = 4
 DVBE_DECK = spice.ROOT / "benches" / "dvbe.sp"
+SAMPLED_DECK = spice.ROOT / "benches" / "dvbe_sampled.sp"
+FULL_SCALE_V = 1.0
+
+# The sampling deck's own operating point differs from the dvbe bench by the load on the
+# generator (about 0.01 %), while a sample that drew other devices differs by several %.
+SAME_DRAWS = 1e-3
+# summing-node drift over the sampled cycles, for a start within a few mV of settled
+SETTLED_MV = 3.0
+SAMPLES = ("low_refp", "low_refn", "high_refp", "high_refn")
 
 
 class TempsenseError(RuntimeError):
@@ -38,6 +42,51 @@ def core_dvbe(header, netlist, folder, temp_c):
     if abs(values["temp_k"] - (temp_c + law.KELVIN)) > 1e-6:
         raise TempsenseError(f"the dVBE run ran at {values['temp_k']} K, not {temp_c:g} C")
     return values["d_low"], values["d_high"]
+
+
+def reference_weighted(after_refp, after_refn):
+    """dVBE of one swap state from its samples after a vrefp and after a vrefn phase 2.
+
+    The right plates keep a residue of the last reference step, and the part of it that is
+    linear in the step cancels only when each reference has the share that the modulator
+    gives it, (1 + x/FS)/2 for vrefp, not a half.
+    """
+    mean = (after_refp + after_refn) / 2
+    if not np.isfinite(mean) or abs(mean) >= FULL_SCALE_V:
+        raise TempsenseError(f"sampled dVBE of {mean} V is outside full scale")
+    share = (1 + mean / FULL_SCALE_V) / 2
+    return share * after_refp + (1 - share) * after_refn
+
+
+def check_sampled(values, dc_low, dc_high, temp_c):
+    """Refuses a sampling run that is incomplete, unstarted, unsettled or drew other devices."""
+    names = (*SAMPLES, "dc_low", "dc_high", "summing_drift_mv", "supply", "p1_start", "p2_start",
+             "temp_k")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise TempsenseError(f"the sampling run at {temp_c:g} C printed no {', '.join(missing)}")
+    if abs(values["temp_k"] - (temp_c + law.KELVIN)) > 1e-6:
+        raise TempsenseError(f"the sampling run ran at {values['temp_k']} K, not {temp_c:g} C")
+    if values["p1_start"] < 0.9 * values["supply"] or values["p2_start"] > 0.1 * values["supply"]:
+        raise TempsenseError(f"the sampling run at {temp_c:g} C did not start in phase 1")
+    if abs(values["summing_drift_mv"]) > SETTLED_MV:
+        raise TempsenseError(f"the summing nodes drifted {values['summing_drift_mv']} mV at {temp_c:g} C")
+    for own, bench in ((values["dc_low"], dc_low), (values["dc_high"], dc_high)):
+        if not abs(own / bench - 1) <= SAME_DRAWS:
+            raise TempsenseError(f"dVBE at the operating point, {own} V, is not the dvbe bench's "
+                                 f"{bench} V at {temp_c:g} C: the decks drew other devices")
+    if min(values["low_refp"], values["low_refn"]) <= 0 or max(values["high_refp"], values["high_refn"]) >= 0:
+        raise TempsenseError(f"sampled dVBE does not change sign with swap at {temp_c:g} C")
+
+
+def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high):
+    """dVBE with swap low and high as Cs samples it, in volts."""
+    deck = spice.compose(f"* sampled dvbe at {temp_c:g} C", header, netlist,
+                         spice.bench_body(SAMPLED_DECK), temperature_c=temp_c)
+    values = spice.run(deck, folder, f"sampled_{label(temp_c)}")
+    check_sampled(values, dc_low, dc_high, temp_c)
+    return (reference_weighted(values["low_refp"], values["low_refn"]),
+            reference_weighted(values["high_refp"], values["high_refn"]))
 
 
 def chopped_conversion(params, folder, swap_low, swap_high, temp_c):
@@ -71,15 +120,20 @@ def main():
     readings = {}
     nominal_params = None
     for temp_c in TEMPERATURES_C:
-        swap_low, swap_high = core_dvbe(header, netlist, folder, temp_c)
-        if swap_low <= 0 or swap_high >= 0:
+        dc_low, dc_high = core_dvbe(header, netlist, folder, temp_c)
+        if dc_low <= 0 or dc_high >= 0:
             raise TempsenseError(f"dVBE does not change sign with swap at {temp_c:g} C")
+        swap_low, swap_high = sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high)
         params = corner.model_params(folder / f"model_{label(temp_c)}", header, netlist,
                                      temperature_c=temp_c)
         if temp_c == law.NOMINAL_C:
             nominal_params = params
         readings[temp_c] = chopped_conversion(params, folder, swap_low, swap_high, temp_c)
-        print(f"dvbe_mv_{label(temp_c)} = {1e3 * (swap_low - swap_high) / 2:.4f}")
+        dc = (dc_low - dc_high) / 2
+        sampled = (swap_low - swap_high) / 2
+        print(f"dvbe_dc_mv_{label(temp_c)} = {1e3 * dc:.4f}")
+        print(f"dvbe_mv_{label(temp_c)} = {1e3 * sampled:.4f}")
+        print(f"sampled_dc_pct_{label(temp_c)} = {100 * (sampled / dc - 1):.4f}")
         print(f"reading_fs_{label(temp_c)} = {readings[temp_c]:.6f}")
 
     result = corner.ramp_trim(nominal_params, folder / "ramps")

@@ -1,6 +1,12 @@
+from pathlib import Path
+
 import pytest
 
-from spotsigma import law, tempsense
+from spotsigma import law, spice, tempsense
+
+CASE = Path(__file__).parent / "cases" / "sampled_dvbe_typical_27.log"
+# dvbe bench of the same run
+DC_LOW, DC_HIGH = 0.05378439, -0.05378402
 
 
 def readings_for(gain, temperatures, offset_c=0.0):
@@ -57,3 +63,88 @@ def test_residual_is_a_magnitude_in_millivolts():
     assert residual.residual_mv(0.0123, 0.0120) == pytest.approx(0.3)
     assert residual.residual_mv(0.0120, 0.0123) == pytest.approx(0.3)
     assert residual.residual_mv(-0.0020, 0.0010) == pytest.approx(3.0)
+
+
+def residue_samples(dvbe, residue):
+    """Samples after a vrefp and a vrefn phase 2 when the right plates keep residue of the step."""
+    return dvbe + residue * (dvbe - 1.0), dvbe + residue * (dvbe + 1.0)
+
+
+@pytest.mark.parametrize("dvbe", [0.0418, -0.0418, 0.0714])
+def test_weighting_cancels_the_linear_residue(dvbe):
+    after_refp, after_refn = residue_samples(dvbe, 4e-4)
+    assert tempsense.reference_weighted(after_refp, after_refn) == pytest.approx(dvbe, abs=5e-8)
+    assert (after_refp + after_refn) / 2 == pytest.approx(dvbe * (1 + 4e-4), abs=1e-9)
+
+
+def test_weighting_keeps_a_common_error_and_its_sign():
+    assert tempsense.reference_weighted(0.0421, 0.0421) == pytest.approx(0.0421)
+    assert tempsense.reference_weighted(-0.0421, -0.0421) == pytest.approx(-0.0421)
+
+
+def test_swapped_references_move_the_result():
+    after_refp, after_refn = residue_samples(0.0418, 4e-4)
+    swapped = tempsense.reference_weighted(after_refn, after_refp)
+    assert swapped - 0.0418 == pytest.approx(2 * 4e-4 * 0.0418, rel=0.05)
+
+
+@pytest.mark.parametrize("pair", [(1.2, 1.1), (float("nan"), 0.04)])
+def test_weighting_refuses_what_is_not_a_dvbe(pair):
+    with pytest.raises(tempsense.TempsenseError):
+        tempsense.reference_weighted(*pair)
+
+
+def good_run():
+    return {"low_refp": 0.0422354, "low_refn": 0.0415935, "high_refp": -0.041584,
+            "high_refn": -0.0422296, "dc_low": 0.04174947, "dc_high": -0.04174936,
+            "summing_drift_mv": 0.64, "supply": 3.0, "p1_start": 3.0, "p2_start": 5e-12,
+            "temp_k": 233.15}
+
+
+def test_a_good_run_passes():
+    tempsense.check_sampled(good_run(), 0.04174566, -0.04174563, -40.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"low_refn": None},
+    {"temp_k": None},
+    {"temp_k": 300.15},
+    {"p1_start": 0.1},
+    {"p2_start": 2.9},
+    {"summing_drift_mv": 4.0},
+    {"summing_drift_mv": -4.0},
+    {"dc_low": 0.0445},
+    {"dc_high": -0.0390},
+    {"high_refn": 0.0422},
+    {"low_refp": -0.0422},
+])
+def test_a_bad_run_fails(change):
+    values = good_run()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(tempsense.TempsenseError):
+        tempsense.check_sampled(values, 0.04174566, -0.04174563, -40.0)
+
+
+def test_a_sampling_log_gives_its_dvbe():
+    values = spice.figures(CASE.read_text())
+    tempsense.check_sampled(values, DC_LOW, DC_HIGH, 27.0)
+    low = tempsense.reference_weighted(values["low_refp"], values["low_refn"])
+    high = tempsense.reference_weighted(values["high_refp"], values["high_refn"])
+    assert (low, high) == (pytest.approx(0.0537675, abs=2e-7), pytest.approx(-0.0537583, abs=2e-7))
+    assert (low - high) / 2 == pytest.approx(0.0537629, abs=1e-7)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("low_refn            =  5.373010e-02\n", ""),
+    lambda text: text.replace("5.373010e-02", "5.37x"),
+    lambda text: text.replace("temp_k = 300.15", "temp_k = 233.15"),
+    lambda text: text[:len(text) // 2],
+])
+def test_a_cut_or_garbled_sampling_log_fails(edit):
+    values = spice.figures(edit(CASE.read_text()))
+    with pytest.raises(tempsense.TempsenseError):
+        tempsense.check_sampled(values, DC_LOW, DC_HIGH, 27.0)
