@@ -5,7 +5,7 @@ RTL := rtl/spot_sigma_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout plot test signoff blocks select_change powerup datasheet pending clean
+.PHONY: all deps rtl layout plot test signoff blocks select_change powerup temperature_mismatch datasheet pending clean
 
 all: rtl
 
@@ -61,12 +61,22 @@ powerup: rtl layout
 	  $(SIGNOFF) sim benches/powerup.toml powerup --corner $$corner --samples 0 -j 2 || status=1; \
 	done; exit $$status
 
+# temperature error over mismatch at typical, each sample with its own 27 C scale, outside CI
+# (about 10 CPU-minutes a sample)
+SAMPLES ?= 20
+JOBS ?= 2
+temperature_mismatch: layout
+	$(SIGNOFF) sim benches/temperature_mismatch.toml tempsense_mismatch --samples $(SAMPLES) -j $(JOBS)
+
 # datasheet and its curves from a signoff run of spot_sigma, named by RUN
+# and, named by MISMATCH_RUN, the temperature error over mismatch of make temperature_mismatch
 SPEC ?= spec
 RUN_DIR ?= $(BUILD)/signoff/spot_sigma/spec
+MISMATCH_DIR ?= $(BUILD)/signoff/temperature_mismatch.sim.tempsense_mismatch/spec
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'" >&2; exit 1; }
-	$(PYTHON) -m spotsigma.datasheet $(SPEC) --runs $(RUN_DIR) --run "$(RUN)"
+	$(PYTHON) -m spotsigma.datasheet $(SPEC) --runs $(RUN_DIR) --run "$(RUN)" \
+	  $(if $(MISMATCH_RUN),--mismatch $(MISMATCH_DIR) --mismatch-run "$(MISMATCH_RUN)")
 
 pending:
 	@cat signoff/pending

@@ -40,6 +40,11 @@ SOURCE = {
 }
 
 
+# rows of benches/temperature_mismatch.toml, by temperature in C
+MISMATCH_LABELS = {-40.0: "m40", 0.0: "0", 70.0: "70", 125.0: "125"}
+SAMPLE_COUNT = re.compile(r"of (\d+) samples")
+
+
 class DatasheetError(RuntimeError):
     pass
 
@@ -91,6 +96,52 @@ def figures_of(log):
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+def mismatch_table(rows):
+    """(temperature, mean, 3 sigma, mean - 3 sigma, mean + 3 sigma) in C, and the sample count."""
+    entries, counts = [], set()
+    for temp_c, label in MISMATCH_LABELS.items():
+        means = rows.get(f"temperature_mismatch_mean_{label}", [])
+        spread = rows.get(f"temperature_mismatch_{label}", [])
+        if len(means) != 1 or len(spread) != 2:
+            raise DatasheetError(f"the mismatch run lacks the mean or the 3 sigma figures at {temp_c:g} C")
+        mean = means[0][1]
+        low, high = sorted(value for _, value in spread)
+        if abs((low + high) / 2 - mean) > 1e-3:
+            raise DatasheetError(f"the mean at {temp_c:g} C does not lie midway between mean -/+ 3 sigma")
+        for where, _ in means + spread:
+            found = SAMPLE_COUNT.search(where)
+            if not found:
+                raise DatasheetError(f"no sample count in {where!r}")
+            counts.add(int(found.group(1)))
+        entries.append((temp_c, mean, (high - low) / 2, low, high))
+    if len(counts) != 1:
+        raise DatasheetError(f"the mismatch rows come from different sample counts: {sorted(counts)}")
+    return entries, counts.pop()
+
+
+def mismatch_worst(entries):
+    """The signed bound of mean -/+ 3 sigma with the largest magnitude, and its temperature."""
+    if not entries:
+        raise DatasheetError("no mismatch figures")
+    return max(((value, temp_c) for temp_c, _, _, low, high in entries for value in (low, high)),
+               key=lambda pair: abs(pair[0]))
+
+
+def mismatch_text(spec, run_name):
+    if spec is None:
+        return ("The temperature error over mismatch (make temperature_mismatch) was not run for this "
+                "datasheet.")
+    entries, count = mismatch_table(read_values(spec))
+    worst, where = mismatch_worst(entries)
+    table = rst_table(["Temperature (C)", "Mean (C)", "3σ (C)", "Mean − 3σ (C)", "Mean + 3σ (C)"],
+                      [[f"{temp_c:g}", *(f"{value:.3f}" for value in values)] for temp_c, *values in entries])
+    return (f"Each of {count} fixed-seed mismatch samples at the typical corner takes its own scale from "
+            f"its 27 °C reading, so its error there is zero. The figures come from {run_name} "
+            f"(benches/temperature_mismatch.toml): the model fed with the sampled ΔVBE of the extracted "
+            f"core, with the model's parameters from block runs of the same sample.\n\n{table}\n\n"
+            f"The worst of mean ± 3σ is {worst:+.3f} °C, at {where:g} °C.")
 
 
 def plot_dvbe(rows, path):
@@ -209,7 +260,7 @@ def rst_table(header, lines):
     return "\n".join(out)
 
 
-def write(spec, runs, run_name, doc):
+def write(spec, runs, run_name, doc, mismatch=None, mismatch_run=None):
     rows = read_values(spec)
     limits = tomllib.loads(LIMITS.read_text())
     plot_dvbe(rows, doc / "dvbe_error.png")
@@ -226,6 +277,7 @@ def write(spec, runs, run_name, doc):
         corners=rst_table(["Corner", "Process", "avdd (V)", "dvdd (V)", "Temperature (C)"], corners),
         characteristics=rst_table(["Row", "Limit", "Min", "Typical", "Max", "Unit", "From"],
                                   table_rows(rows, limits)),
+        mismatch=mismatch_text(mismatch, mismatch_run),
     )
     (doc / "datasheet.rst").write_text(text)
 
@@ -236,9 +288,14 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, help="folder of the run's bench folders (default: spec)")
     parser.add_argument("--run", required=True, help="name of the run, as the datasheet cites it")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    parser.add_argument("--mismatch", type=Path, help="folder of the values.csv of make temperature_mismatch")
+    parser.add_argument("--mismatch-run", help="name of that run, as the datasheet cites it")
     arguments = parser.parse_args(argv)
+    if (arguments.mismatch is None) != (arguments.mismatch_run is None):
+        parser.error("--mismatch and --mismatch-run go together")
     try:
-        write(arguments.spec, arguments.runs or arguments.spec, arguments.run, arguments.doc)
+        write(arguments.spec, arguments.runs or arguments.spec, arguments.run, arguments.doc,
+              arguments.mismatch, arguments.mismatch_run)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 
