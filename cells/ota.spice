@@ -5,7 +5,10 @@ xmb_in ib ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmb_pn vbp ib vss vss sg13_hv_nmos w=8u l=4u ng=2 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmb_pd vbp vbp avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmb_cn vbpc ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmb_ct ptop vbpc avdd avdd sg13_hv_pmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* The drop across xmb_ct sets the folding sources' vds. It grows faster with temperature than their
+* saturation voltage, so the device is kept short enough that at 125 c and 3.0 v the pmos cascodes
+* stay saturated with the outputs at the integrator's hot common mode plus the full swing.
+xmb_ct ptop vbpc avdd avdd sg13_hv_pmos w=1u l=3u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmb_cd vbpc vbpc ptop avdd sg13_hv_pmos w=2.7u l=1u ng=1 as=1.08p ad=1.08p ps=6.2u pd=6.2u
 xmb_np vbnc vbp avdd avdd sg13_hv_pmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmb_nd vbnc vbnc nbot vss sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
