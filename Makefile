@@ -5,7 +5,7 @@ RTL := rtl/spot_sigma_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout plot test signoff blocks select_change powerup datasheet pending clean
+.PHONY: all deps rtl layout plot test signoff blocks crossings select_change powerup datasheet pending clean
 
 all: rtl
 
@@ -50,6 +50,19 @@ blocks:
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --samples 0; \
 	  done; \
 	done
+
+# block benches at the corner crossings outside CI, one crossing after another, then their table
+CROSSINGS := ss_cold ff_hot_3v0 ff_hot_wcs ss_cold_bcs
+CROSSING_BENCHES := ota comparator input_mux level_up clock_gen model startup dvbe
+CROSSING_DIR := $(BUILD)/crossings
+
+crossings: layout
+	@status=0; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out $(CROSSING_DIR)/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m spotsigma.crossings $(addprefix $(CROSSING_DIR)/,$(CROSSINGS)) > $(CROSSING_DIR)/table.rst || status=1; \
+	cat $(CROSSING_DIR)/table.rst; exit $$status
 
 # settling after a select change, whole macro at slow_cold, outside CI (about 50 minutes)
 select_change: layout
