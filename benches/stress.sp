@@ -39,6 +39,7 @@ xdut avdd dvdd 0 tin_p tin_n vrefp vrefn clk en sel0 sel1 swap bit spot_sigma
 .control
 save v(xdut.xbias.e1) v(xdut.xbias.e8) v(xdut.xcore.top_a) v(xdut.xcore.top_b) v(xdut.mon_n) v(xdut.mon_p)
 save v(xdut.mux_p) v(xdut.mux_n) v(xdut.xint.leftp) v(xdut.xint.leftn)
+save v(xdut.xint.rightp) v(xdut.xint.rightn) v(xdut.xint.sump) v(xdut.xint.sumn)
 * core npn13G2 without self-heating, as in the other whole-circuit decks
 altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
 altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
@@ -84,8 +85,30 @@ if plate_n_max > plate_max_v
   let plate_max_v = plate_n_max
 end
 
+* lowest input plate, and both extremes of the right plates and summing nodes
+meas tran plate_p_min min v(xdut.xint.leftp)
+meas tran plate_n_min min v(xdut.xint.leftn)
+let plate_min_v = min(plate_p_min, plate_n_min)
+meas tran right_p_max max v(xdut.xint.rightp)
+meas tran right_n_max max v(xdut.xint.rightn)
+meas tran right_p_min min v(xdut.xint.rightp)
+meas tran right_n_min min v(xdut.xint.rightn)
+let right_plate_max_v = max(right_p_max, right_n_max)
+let right_plate_min_v = min(right_p_min, right_n_min)
+meas tran sum_p_max max v(xdut.xint.sump)
+meas tran sum_n_max max v(xdut.xint.sumn)
+meas tran sum_p_min min v(xdut.xint.sump)
+meas tran sum_n_min min v(xdut.xint.sumn)
+let sum_max_v = max(sum_p_max, sum_n_max)
+let sum_min_v = min(sum_p_min, sum_n_min)
+
 echo "vce_max_v = $&vce_max_v"
 echo "lv_max_v = $&lv_max_v"
 echo "plate_max_v = $&plate_max_v"
+echo "plate_min_v = $&plate_min_v"
+echo "right_plate_max_v = $&right_plate_max_v"
+echo "right_plate_min_v = $&right_plate_min_v"
+echo "sum_max_v = $&sum_max_v"
+echo "sum_min_v = $&sum_min_v"
 .endc
 .end
