@@ -17,7 +17,7 @@ rswap swap_src swap_h 1k
 vswapb swapb_src 0 pwl(0 0 5u {vdd} 60u {vdd} 60.005u 0)
 rswapb swapb_src swapb_h 1k
 
-xptat avdd 0 en_h enb_h vbp vbc ib_ota ib_int ptat_gen
+xptat avdd 0 en_h enb_h vbp vbc ib_ota ib_int started ptat_gen
 xcore avdd 0 vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core
 
 * mux input and sampling capacitor, estimated until the mux is in the bench
@@ -26,6 +26,9 @@ clb vbe_b 0 0.3p
 * monitor loads, same estimate
 cln mon_n 0 0.3p
 clp mon_p 0 0.3p
+
+* clock generator input and routing, estimate
+cstarted started 0 20f
 
 * ota and integrator bias sinks, as in the receiving blocks
 vmota ib_ota ib_ota_sink 0

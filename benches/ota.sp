@@ -2,12 +2,15 @@ ota loop gain and phase margin in the integrating phase
 
 .param vcm_out=1.65
 
-* supplies and bias
+* supplies, and bias from the generator
 vavdd avdd 0 {vdd}
 vsense avdd avdd_ota 0
 ven en_h 0 {vdd}
 venb enb_h 0 0
-bib avdd ib i = 2u*(temper+273.15)/300.15
+xbias avdd 0 en_h enb_h vbp vbc ib_gen vcmi started ptat_gen
+vib ib_gen ib 0
+* clock generator input and routing, estimate
+cstarted started 0 20f
 vrefp vrefp 0 1.25
 vrefn vrefn 0 0.25
 
@@ -59,13 +62,7 @@ vcm_inj cms cmfb dc 0 ac 0
 icm_inj 0 cmfb dc 0 ac 0
 
 * input common mode, vcmi + 0.75 V - the selected input's common mode, with vcmi
-* from a copy of the integrator's level network fed by two ptat units in rppd
-bdvbe ptat_top 0 v = 8.617333e-5*(temper+273.15)*ln(8)
-vptat_sense ptat_top ptat_a 0
-xr_ptat1 ptat_a ptat_1 0 rppd w=1u l=70u b=0
-xr_ptat2 ptat_1 ptat_2 0 rppd w=1u l=70u b=0
-xr_ptat3 ptat_2 0 0 rppd w=1u l=70u b=0
-fint 0 vcmi vptat_sense 2
+* from a copy of the integrator's level network on the generator's ib_int
 xr_cmi vcmi vocm 0 rppd w=0.5u l=195u b=0
 xr_cmo vocm vbcm 0 rppd w=0.5u l=830u b=0
 xm_cmb vbcm vbcm 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
@@ -81,7 +78,7 @@ bcm cm_drive 0 v = 0.8 + 10*((v(outp)+v(outn))/2 - vcm_out)
 ldc_cm cm_drive cms 1e12
 
 .option method=gear reltol=1e-4
-.save outp outn inp inn fbp fbn cms cmfb vcmi xdut.tail vdif_p#branch vcm_inj#branch vsense#branch
+.save outp outn inp inn fbp fbn cms cmfb vcmi xdut.tail vdif_p#branch vcm_inj#branch vsense#branch vib#branch
 
 .control
 * a test input at the top of its range, then the monitors read against vss
@@ -89,6 +86,7 @@ foreach input_cm 1.3 0.1
 alter vinput_cm dc=$input_cm
 op
 let current_ua = i(vsense)*1e6
+let bias_ua = i(vib)*1e6
 let vcmi_v = v(vcmi)
 let ota_cm_v = (v(inp)+v(inn))/2
 let tail_v = v(xdut.tail)
@@ -97,6 +95,7 @@ echo "vcmi_v = $&vcmi_v"
 echo "ota_cm_v = $&ota_cm_v"
 echo "tail_v = $&tail_v"
 echo "current_ua = $&current_ua"
+echo "bias_ua = $&bias_ua"
 
 * differential loop, voltage then current injection
 alter vdif_p ac=1

@@ -1,4 +1,4 @@
-.subckt clock_gen avdd vss clk_h en_h p1 p1b p1e p1eb p2 p2b p2e p2eb cmp
+.subckt clock_gen avdd vss clk_h run_h p1 p1b p1e p1eb p2 p2b p2e p2eb cmp
 
 * clock input
 xmn_clock clock_b clk_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -7,10 +7,10 @@ xmp_clock clock_b clk_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p
 * phase 1 start
 xmn_start1a p1eb clear2 start1_n1 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xmn_start1b start1_n1 clk_h start1_n2 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
-xmn_start1c start1_n2 en_h vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmn_start1c start1_n2 run_h vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xmp_start1a p1eb clear2 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmp_start1b p1eb clk_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_start1c p1eb en_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_start1c p1eb run_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmn_early1 p1e p1eb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=0.8p ps=9.6u pd=4.8u
 xmp_early1 p1e p1eb avdd avdd sg13_hv_pmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u
 
@@ -39,10 +39,10 @@ xmp_clear1 clear1 busy1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p
 * phase 2 start
 xmn_start2a p2eb clear1 start2_n1 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xmn_start2b start2_n1 clock_b start2_n2 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
-xmn_start2c start2_n2 en_h vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmn_start2c start2_n2 run_h vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xmp_start2a p2eb clear1 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmp_start2b p2eb clock_b avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_start2c p2eb en_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_start2c p2eb run_h avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmn_early2 p2e p2eb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=0.8p ps=9.6u pd=4.8u
 xmp_early2 p2e p2eb avdd avdd sg13_hv_pmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u
 

@@ -54,27 +54,21 @@ cbot_sp leftp vss 38f
 cbot_sn leftn vss 38f
 
 * right plates, opened first
-* right-plate phase: closes a gate delay after both p1 and p1e, opens with p1e
-* Closing the right plate while the left plate still floats lifts the left plate
-* by most of the step to vcmi, which can exceed 1.3 V on the mux side.
-xmr_pa p1r_mid p1b avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmr_pb p1r p1eb p1r_mid avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmr_na p1r p1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xmr_nb p1r p1eb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xmr_ip p1rb p1r avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmr_in p1rb p1r vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-
-xmn_cmip rightp p1r slowp vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_cmip rightp p1rb slowp avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_cmin rightn p1r slown vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_cmin rightn p1rb slown avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* about 150 kohm, 45 ns with cs at typical, about ten time constants in phase 1
-* In phase 1 the right plate steps by the charge that the input brings. Through the bare
-* switch the step reached the left plate before the mux path could take it, and lifted the
-* plate to 1.64 V and the mux output to 1.48 V. Each plate has its own resistor, so the
-* step of one plate does not pass to the other.
-xr_slowp slowp ib_int vss rppd w=0.5u l=290u b=0
-xr_slown slown ib_int vss rppd w=0.5u l=290u b=0
+xmn_cmip slowp p1e ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_cmip slowp p1eb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmn_cmin slown p1e ib_int vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp_cmin slown p1eb ib_int avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* About 75 kohm in each right plate's phase-1 path. With the 1-unit leg of the core in
+* series, Cs settles to the sampled dVBE well within phase 1 at ss, wcs and -40 C, while
+* the mux path (2.7 kohm) still takes the plate's step about 28 times faster, so the step
+* does not lift the input plate.
+* The resistors sit on the plate side of the switches. A switch node held at vcmi beside
+* the plate would share the step from the summing-node level with the plate faster than
+* the mux path can take it. Behind the resistor the right plate may also close before the
+* left one. Each plate has its own resistor, so the step of one plate does not pass to the
+* other.
+xr_slowp rightp slowp vss rppd w=0.5u l=145u b=0
+xr_slown rightn slown vss rppd w=0.5u l=145u b=0
 xmn_sump rightp p2e sumn vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xmp_sump rightp p2eb sumn avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xmn_sumn rightn p2e sump vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u

@@ -1,4 +1,4 @@
-.subckt ptat_gen avdd vss en_h enb_h vbp vbc ib_ota ib_int selft=1
+.subckt ptat_gen avdd vss en_h enb_h vbp vbc ib_ota ib_int started selft=1
 
 * pmos mirror, unit and cascode
 * unit of 150 um2 for the 1:8 ratio at -40 C, short cascode for low vsg
@@ -83,15 +83,15 @@ xmweak2 weak2 vss weak1 avdd sg13_hv_pmos w=0.3u l=150u ng=1 as=0.12p ad=0.12p p
 xmweaken wref enb_h weak2 avdd sg13_hv_pmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmref wref wref vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmsink ok wref vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* The drain junctions of two off nMOS hold weak1 and weak2 above -0.6 V while the switch is open.
-* Without them the channel charge of the long pair, drawn from these floating nodes as avdd
-* passes the threshold, takes them to -13 V in a 3 us supply ramp.
+* The drain junctions of two off nMOS hold weak1 and weak2 above -0.6 V while the switch is
+* open, because the channel charge of the long pair is drawn from these floating nodes as
+* avdd passes the threshold.
 xmclamp1 weak1 vss vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmclamp2 weak2 vss vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmcopy ok vbp avdd avdd sg13_hv_pmos w=2u l=25u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-* The injector drives vg directly: xmoffk holds its gate at avdd while disabled. An enable
-* switch in series left a node between two off pMOS, which the channel charge of both gates
-* kicked to -4.5 V at enable (7.7 V across the injector).
+* The injector drives vg directly, with xmoffk holding its gate at avdd while disabled. An
+* enable switch in series would leave a node between two off pMOS, which the channel charge
+* of both gates kicks far below vss at enable.
 xminj vg ok avdd avdd sg13_hv_pmos w=1u l=6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * disable
@@ -102,6 +102,21 @@ xmoffg vg enb_h vss vss sg13_hv_nmos w=0.45u l=5u ng=1 as=0.18p ad=0.18p ps=1.7u
 xmoffe1 e1 enb_h vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmoffe2 e2 enb_h vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
 xmoffk ok en_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* started, for the phases
+* A second third-size copy against its own 0.1 uA sink, held low while disabled. ok cannot
+* serve, because xmoffk holds it high until the sink pulls it down after enable.
+xmsense sense vbp avdd avdd sg13_hv_pmos w=2u l=25u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmsensek sense wref vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmsenseoff sense enb_h vss vss sg13_hv_nmos w=0.45u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u
+* The long pull-down into 37 ff makes startb fall over tens of ns, because a sharp edge far
+* from any clock edge is where the kit's PSP103 can stop a whole-circuit run with a timestep
+* error. The short pull-up drops started at once on disable.
+xmstartn startb sense vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmstartp startb sense avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xc_startb startb vss cap_cmim w=5u l=5u
+xmrunn started startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmrunp started startb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * wire load estimate
 cw1 vbp vss 50f

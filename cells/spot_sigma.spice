@@ -12,14 +12,16 @@ xswap_shift avdd dvdd vss swap swap_h swapb_h level_up
 * at zero current during supply ramps. The drawn core is simulated as its extracted
 * netlist, which takes no parameter, so the whole-circuit decks set rth=0 on its two
 * npn13G2 models instead. The function reading is compared with the dVBE of the same run.
-xbias avdd vss en_h enb_h vbp vbc ib_ota ib_int ptat_gen selft=0
+xbias avdd vss en_h enb_h vbp vbc ib_ota ib_int started ptat_gen selft=0
 xcore avdd vss vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core
 
 * input selection
 xmux avdd vss en_h sel0_h sel1_h tin_p tin_n vbe_a vbe_b mon_n vss mon_p vss mux_p mux_n input_mux
 
 * modulator
-xphase avdd vss clk_h en_h p1 p1b p1e p1eb p2 p2b p2e p2eb cmp clock_gen
+* The phases wait for the generator's started, because phases that run before the OTA is
+* biased drive the summing nodes and plates below vss.
+xphase avdd vss clk_h started p1 p1b p1e p1eb p2 p2b p2e p2eb cmp clock_gen
 xint avdd vss ib_ota ib_int mux_p mux_n vrefp vrefn q qb p1 p1b p1e p1eb p2 p2b p2e p2eb out_p out_n en_h enb_h integrator
 xcmp avdd dvdd vss out_p out_n cmp q qb bit comparator
 
@@ -30,4 +32,5 @@ cmux_p mux_p vss 30f
 cmux_n mux_n vss 30f
 cvbp vbp vss 60f
 cvbc vbc vss 60f
+cstarted started vss 20f
 .ends

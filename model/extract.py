@@ -355,7 +355,8 @@ def bias_deck(header, netlist, temperature_c):
 vavdd avdd 0 {{vdd}}
 ven en_h 0 {{vdd}}
 venb enb_h 0 0
-xbias avdd 0 en_h enb_h vbp vbc ib_ota ib_int ptat_gen selft=0
+xbias avdd 0 en_h enb_h vbp vbc ib_ota ib_int started ptat_gen selft=0
+cstarted started 0 20f
 
 * bias inputs of the ota and the integrator's level network, as diodes
 vota ib_ota ota_sink 0
@@ -556,8 +557,13 @@ echo "ota_gain_db = $&ota_gain_db"
 """
 
 
-def gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm):
-    return preamble("model ota gain from operating points", header, netlist, temperature_c) + phase2_load(
+# Option lines for the gain sweep, tried in turn where its operating point stops: the kit's
+# PSP103 can turn one Newton path into NaN, and another reltol or gmin takes another path.
+SWEEP_OPTIONS = ("", ".option reltol=1e-3\n", ".option gmin=1e-12\n")
+
+
+def gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm, options=""):
+    return preamble("model ota gain from operating points", header, netlist, temperature_c) + options + phase2_load(
         ib_ota, out_cm, sum_cm, sweep=True) + f"""
 .control
 set wr_singlescale
@@ -695,7 +701,7 @@ def cycle_figures(trace, t):
         raise ExtractionError("the comparator's bit does not follow u >= t in the block run")
     first = len(SETTLE_STEPS)
     signs = [q for _, q in steps]
-    # The right plates settle through their 150 kohm path to a few microvolts in phase 1, so
+    # The right plates settle through their 75 kohm path to a few microvolts in phase 1, so
     # a step whose input lies far from the previous reference carries a few microvolts more.
     # Every hold follows a step with Q = b, so that this part is the same in each.
     holds = [k - first for k in range(first, len(steps)) if steps[k] == (1.0, 1) and signs[k - 1] == 0]
@@ -769,8 +775,15 @@ def ota_gain(folder, header, netlist, temperature_c, expected, ib_ota, out_cm, s
         return gain["ota_gain"], gain["cp_ff"] * 1e-15, False
     except ConvergenceError:
         pass
-    values = simulate(folder, "gain_sweep", gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm),
-                      expected, ["cp_ff"])
+    for attempt, options in enumerate(SWEEP_OPTIONS):
+        name = "gain_sweep" + (f"_retry{attempt}" if attempt else "")
+        deck = gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm, options)
+        try:
+            values = simulate(folder, name, deck, expected, ["cp_ff"])
+            break
+        except ConvergenceError:
+            if attempt == len(SWEEP_OPTIONS) - 1:
+                raise
     return gain_from_sweep(sweep_traces(folder)), values["cp_ff"] * 1e-15, True
 
 

@@ -298,6 +298,36 @@ def test_stopped_gain_run_falls_back_to_the_sweep(tmp_path, kit, monkeypatch):
     assert cp == pytest.approx(100e-15, rel=1e-3)
 
 
+def test_stopped_sweep_is_repeated_with_the_next_option_set(tmp_path, kit, monkeypatch):
+    simulate = extract.simulate
+    names = []
+
+    def stopping(folder, name, deck, *arguments, **options):
+        names.append(name)
+        if name in ("gain", "gain_sweep"):
+            raise extract.TimestepError("ngspice stopped with a timestep error")
+        assert extract.SWEEP_OPTIONS[1] in deck
+        return simulate(folder, name, deck, *arguments, **options)
+
+    monkeypatch.setattr(extract, "simulate", stopping)
+    gain, cp, from_sweep = extract.ota_gain(tmp_path, kit, netlist(tmp_path, IDEAL_OTA), None, 27.0, 2e-6, 1.7, 1.88)
+    assert names == ["gain", "gain_sweep", "gain_sweep_retry1"]
+    assert from_sweep and gain == pytest.approx(25, rel=1e-3)
+
+
+def test_sweep_stopping_with_every_option_set_fails(tmp_path, kit, monkeypatch):
+    names = []
+
+    def stopping(folder, name, *arguments, **options):
+        names.append(name)
+        raise extract.TimestepError(f"ngspice stopped on {name}")
+
+    monkeypatch.setattr(extract, "simulate", stopping)
+    with pytest.raises(extract.TimestepError, match="stopped on gain_sweep_retry2"):
+        extract.ota_gain(tmp_path, kit, netlist(tmp_path, IDEAL_OTA), None, 27.0, 2e-6, 1.7, 1.88)
+    assert names == ["gain", "gain_sweep", "gain_sweep_retry1", "gain_sweep_retry2"]
+
+
 def test_failed_gain_run_does_not_fall_back(tmp_path, kit, monkeypatch):
     def failing(folder, name, *arguments, **options):
         raise ExtractionError(f"ngspice failed on {name}")
