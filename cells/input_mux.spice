@@ -53,31 +53,31 @@ xmn_park_n3 outn pick_even_b park_n2 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p 
 xmn_park_n4 park_n2 pick_odd_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * first level transmission gates
-* two gates in series, under 2.7 kohm at 1.3 v input
-xmn_pass0p lower_p pick_even in0p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass0p lower_p pick_even_b in0p avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass1p lower_p pick_odd in1p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass1p lower_p pick_odd_b in1p avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass2p upper_p pick_even in2p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass2p upper_p pick_even_b in2p avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass3p upper_p pick_odd in3p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass3p upper_p pick_odd_b in3p avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass0n lower_n pick_even in0n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass0n lower_n pick_even_b in0n avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass1n lower_n pick_odd in1n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass1n lower_n pick_odd_b in1n avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass2n upper_n pick_even in2n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass2n upper_n pick_even_b in2n avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_pass3n upper_n pick_odd in3n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_pass3n upper_n pick_odd_b in3n avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* two gates in series, under 2.7 kohm at 1.3 v input at ff, 125 c and 3.0 v
+xmn_pass0p lower_p pick_even in0p vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass0p lower_p pick_even_b in0p avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass1p lower_p pick_odd in1p vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass1p lower_p pick_odd_b in1p avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass2p upper_p pick_even in2p vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass2p upper_p pick_even_b in2p avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass3p upper_p pick_odd in3p vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass3p upper_p pick_odd_b in3p avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass0n lower_n pick_even in0n vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass0n lower_n pick_even_b in0n avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass1n lower_n pick_odd in1n vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass1n lower_n pick_odd_b in1n avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass2n upper_n pick_even in2n vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass2n upper_n pick_even_b in2n avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_pass3n upper_n pick_odd in3n vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_pass3n upper_n pick_odd_b in3n avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 
 * second level transmission gates
-xmn_join_lower_p outp pick_lower lower_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_join_lower_p outp pick_lower_b lower_p avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_join_upper_p outp pick_upper upper_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_join_upper_p outp pick_upper_b upper_p avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_join_lower_n outn pick_lower lower_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_join_lower_n outn pick_lower_b lower_n avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmn_join_upper_n outn pick_upper upper_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmp_join_upper_n outn pick_upper_b upper_n avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmn_join_lower_p outp pick_lower lower_p vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_join_lower_p outp pick_lower_b lower_p avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_join_upper_p outp pick_upper upper_p vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_join_upper_p outp pick_upper_b upper_p avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_join_lower_n outn pick_lower lower_n vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_join_lower_n outn pick_lower_b lower_n avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xmn_join_upper_n outn pick_upper upper_n vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xmp_join_upper_n outn pick_upper_b upper_n avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 .ends
