@@ -18,7 +18,7 @@ rswapb swapb_src swapb_h 1k
 * Generator and core come first and in the order of the dvbe bench, so that a mismatch
 * sample draws the same devices in both decks. The generator has no self-heating, as in
 * the macro, because its npn13G2 stalled the operating point.
-xptat avdd 0 en_h enb_h vbp vbc ib_ota ib_int ptat_gen selft=0
+xptat avdd 0 en_h enb_h vbp vbc ib_ota ib_int started ptat_gen selft=0
 xcore avdd 0 vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core
 
 * mux at the dVBE select, tester parked at the reference common mode
@@ -62,6 +62,7 @@ cmux_p mux_p 0 30f
 cmux_n mux_n 0 30f
 cvbp vbp 0 60f
 cvbc vbc 0 60f
+cstarted started 0 20f
 ccmp_p out_p 0 50f
 ccmp_n out_n 0 50f
 ccmp cmp 0 30f
@@ -89,7 +90,7 @@ rtemp tkelvin 0 1meg
 .control
 save v(avdd) v(tkelvin) v(vbe_a) v(vbe_b) v(ib_int) v(vrefp) v(vrefn) v(xint.vocm) v(xint.vbcm) v(p1) v(p2)
 save v(vbp) v(vbc) v(xptat.vg) v(xptat.e1) v(xptat.e2) v(xint.cmfb)
-save v(xint.leftp) v(xint.rightp) v(xint.leftn) v(xint.rightn) v(xint.p1rb) v(xint.sump) v(xint.sumn)
+save v(xint.leftp) v(xint.rightp) v(xint.leftn) v(xint.rightn) v(p1eb) v(xint.sump) v(xint.sumn)
 
 * operating point with swap high, for its dVBE and the levels to start from
 tran 1n 1n
@@ -98,7 +99,7 @@ meas tran dc_high find taps at=0
 let vdd_now = v(avdd)[0]
 let celsius = v(tkelvin)[0] - 273.15
 let plates = v(ib_int)[0] + (v(vrefp)[0] + v(vrefn)[0] - v(vbe_a)[0] - v(vbe_b)[0]) / 2
-let sum_level = plates + 1e-3 * (24 * vdd_now - 0.015 * celsius - 50.3)
+let sum_level = plates + 1e-3 * (24.4 * vdd_now - 0.224 * celsius - 58.5)
 let cmfb_level = v(xint.vbcm)[0] + 21.4e-3
 let feedback_drop = v(xint.vocm)[0] - v(xint.vbcm)[0] + 1e-3 * (56.7 * vdd_now - 0.091 * celsius - 145.2)
 let out_level = cmfb_level + feedback_drop
@@ -138,10 +139,10 @@ let temp_k = v(tkelvin)[0]
 let across = v(xint.leftp) - v(xint.rightp) - v(xint.leftn) + v(xint.rightn)
 let summing = (v(xint.sump) + v(xint.sumn)) / 2
 let half = v(avdd)[0] / 2
-meas tran open_1 when v(xint.p1rb)=$&half rise=2
-meas tran open_2 when v(xint.p1rb)=$&half rise=3
-meas tran open_3 when v(xint.p1rb)=$&half rise=4
-meas tran open_4 when v(xint.p1rb)=$&half rise=5
+meas tran open_1 when v(p1eb)=$&half rise=2
+meas tran open_2 when v(p1eb)=$&half rise=3
+meas tran open_3 when v(p1eb)=$&half rise=4
+meas tran open_4 when v(p1eb)=$&half rise=5
 meas tran low_refp find across at=$&open_1
 meas tran low_refn find across at=$&open_2
 meas tran high_refp find across at=$&open_3

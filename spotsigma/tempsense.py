@@ -21,6 +21,12 @@ SAME_DRAWS = 1e-3
 # summing-node drift over the sampled cycles, for a start within a few mV of settled
 SETTLED_MV = 3.0
 SAMPLES = ("low_refp", "low_refn", "high_refp", "high_refn")
+# the sampling deck's option line, and the lines tried in its place where a run stops
+SAMPLED_OPTIONS = ".option method=gear reltol=1e-3 klu gmin=1e-10 trtol=1 rshunt=1e12"
+FALLBACK_OPTIONS = (".option method=gear reltol=1e-4 klu gmin=1e-10 trtol=1 rshunt=1e12",
+                    ".option method=gear reltol=1e-3 klu gmin=1e-12 trtol=1 rshunt=1e12",
+                    ".option method=gear reltol=1e-3 klu gmin=1e-10 trtol=1 rshunt=1e11",
+                    ".option method=gear reltol=1e-3 klu gmin=1e-9 trtol=1 rshunt=1e12")
 
 
 class TempsenseError(RuntimeError):
@@ -79,14 +85,41 @@ def check_sampled(values, dc_low, dc_high, temp_c):
         raise TempsenseError(f"sampled dVBE does not change sign with swap at {temp_c:g} C")
 
 
+def option_variants(body):
+    """The sampling deck's body with its own option line, then with each fallback line."""
+    if body.count(SAMPLED_OPTIONS) != 1:
+        raise TempsenseError("the sampling deck does not hold its option line once")
+    return [body] + [body.replace(SAMPLED_OPTIONS, line) for line in FALLBACK_OPTIONS]
+
+
+def run_sampled(deck_for, folder, temp_c):
+    """Figures of the first option set whose run ends, and how many runs stopped before it.
+
+    The kit's PSP103 can turn the operating point of this deck into NaN at one corner and
+    temperature and not at the next, and another reltol or gmin takes another Newton path.
+    """
+    body = spice.bench_body(SAMPLED_DECK)
+    errors = []
+    for attempt, variant in enumerate(option_variants(body)):
+        name = f"sampled_{label(temp_c)}" + (f"_retry{attempt}" if attempt else "")
+        try:
+            return spice.run(deck_for(variant), folder, name), attempt
+        except spice.SpiceError as error:
+            errors.append(str(error))
+    raise TempsenseError(f"the sampling run at {temp_c:g} C stopped with every option set: "
+                         + "; ".join(errors))
+
+
 def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high):
-    """dVBE with swap low and high as Cs samples it, in volts."""
-    deck = spice.compose(f"* sampled dvbe at {temp_c:g} C", header, netlist,
-                         spice.bench_body(SAMPLED_DECK), temperature_c=temp_c)
-    values = spice.run(deck, folder, f"sampled_{label(temp_c)}")
+    """dVBE with swap low and high as Cs samples it, in volts, and the runs that stopped."""
+    def deck_for(body):
+        return spice.compose(f"* sampled dvbe at {temp_c:g} C", header, netlist, body,
+                             temperature_c=temp_c)
+
+    values, retries = run_sampled(deck_for, folder, temp_c)
     check_sampled(values, dc_low, dc_high, temp_c)
     return (reference_weighted(values["low_refp"], values["low_refn"]),
-            reference_weighted(values["high_refp"], values["high_refn"]))
+            reference_weighted(values["high_refp"], values["high_refn"]), retries)
 
 
 def chopped_conversion(params, folder, swap_low, swap_high, temp_c):
@@ -123,7 +156,7 @@ def main():
         dc_low, dc_high = core_dvbe(header, netlist, folder, temp_c)
         if dc_low <= 0 or dc_high >= 0:
             raise TempsenseError(f"dVBE does not change sign with swap at {temp_c:g} C")
-        swap_low, swap_high = sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high)
+        swap_low, swap_high, retries = sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high)
         params = corner.model_params(folder / f"model_{label(temp_c)}", header, netlist,
                                      temperature_c=temp_c)
         if temp_c == law.NOMINAL_C:
@@ -134,6 +167,7 @@ def main():
         print(f"dvbe_dc_mv_{label(temp_c)} = {1e3 * dc:.4f}")
         print(f"dvbe_mv_{label(temp_c)} = {1e3 * sampled:.4f}")
         print(f"sampled_dc_pct_{label(temp_c)} = {100 * (sampled / dc - 1):.4f}")
+        print(f"sampled_retries_{label(temp_c)} = {retries}")
         print(f"reading_fs_{label(temp_c)} = {readings[temp_c]:.6f}")
 
     result = corner.ramp_trim(nominal_params, folder / "ramps")

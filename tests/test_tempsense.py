@@ -148,3 +148,51 @@ def test_a_cut_or_garbled_sampling_log_fails(edit):
     values = spice.figures(edit(CASE.read_text()))
     with pytest.raises(tempsense.TempsenseError):
         tempsense.check_sampled(values, DC_LOW, DC_HIGH, 27.0)
+
+
+def test_the_sampling_deck_holds_its_option_line_once():
+    body = spice.bench_body(tempsense.SAMPLED_DECK)
+    variants = tempsense.option_variants(body)
+    assert len(variants) == 1 + len(tempsense.FALLBACK_OPTIONS)
+    assert variants[0] == body
+    for line, variant in zip(tempsense.FALLBACK_OPTIONS, variants[1:]):
+        assert line in variant and tempsense.SAMPLED_OPTIONS not in variant
+
+
+def test_a_deck_without_its_option_line_fails():
+    with pytest.raises(tempsense.TempsenseError, match="option line"):
+        tempsense.option_variants("* no options\n.end\n")
+
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run replaced: each call takes the next outcome, a figure dict or an error text."""
+    calls = []
+
+    def run(deck, folder, name):
+        calls.append((name, deck))
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, str):
+            raise spice.SpiceError(outcome)
+        return outcome
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_a_stopped_run_is_repeated_with_the_next_option_set(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["sampled_125: timestep too small", {"low_refp": 0.07}])
+    values, retries = tempsense.run_sampled(lambda body: body, tmp_path, 125.0)
+    assert values == {"low_refp": 0.07} and retries == 1
+    assert [name for name, _ in calls] == ["sampled_125", "sampled_125_retry1"]
+    assert tempsense.FALLBACK_OPTIONS[0] in calls[1][1]
+
+
+def test_a_first_run_that_ends_is_not_repeated(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [{"low_refp": 0.04}, "never reached"])
+    values, retries = tempsense.run_sampled(lambda body: body, tmp_path, -40.0)
+    assert retries == 0 and len(calls) == 1 and calls[0][0] == "sampled_m40"
+
+
+def test_every_option_set_stopping_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["stop one", "stop two", "stop three", "stop four", "stop five"])
+    with pytest.raises(tempsense.TempsenseError, match="stop one; stop two; stop three; stop four; stop five"):
+        tempsense.run_sampled(lambda body: body, tmp_path, 27.0)
