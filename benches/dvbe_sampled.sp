@@ -37,6 +37,8 @@ xmux avdd 0 en_h sel0_h sel1_h tin_p tin_n vbe_a vbe_b mon_n 0 mon_p 0 mux_p mux
 vclk clk_src 0 pulse({vdd_logic} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 1k
 xclk_shift avdd dvdd 0 clk clk_h clkb_h level_up
+* The phases run from en, not from the generator's started, because the operating point
+* starts with the generator running.
 xphase avdd 0 clk_h en_h p1 p1b p1e p1eb p2 p2b p2e p2eb cmp clock_gen
 
 * decisions in place of the comparator: q high for the phase 2 of cycles 1 and 3, low for 2 and 4

@@ -103,12 +103,27 @@ OTA and integrator
    * - Symptom
      - Cause
      - Fix
+   * - At ff, 125 °C and 3.0 V, with a 1/8 µm triode device above the cascode bias diode, the OTA's gain fell to 75.3 dB at the 0.1 V input common mode (outputs at 2.81 V) from 82.8 dB at 1.3 V: the pMOS cascodes were leaving saturation at the integrator's hot common mode plus the swing (the crossing's ota deck run with the earlier device).
+     - The drop across the 1/8 µm triode device above the cascode bias diode sets the folding sources' vds, and it grows faster with temperature than their saturation voltage.
+     - A 1/3 µm device: 84.0 and 84.2 dB at the same crossing, and 81.1 dB in the integrator's own cycles there (model bench, ``make crossings``).
    * - The offset bench stopped with "timestep too small" at the node ib_ota, always at a clock_gen phase edge, at typical only. The same deck with bench phases ran cleanly.
      - A Newton step that fails where a phase starts, which the kit's PSP103 does not recover from (whole-circuit simulation, below).
      - A 5 ns maximum step in the offset bench. At 20 ns, 2 of the 20 mismatch samples stopped at the first clock edge. At 5 ns all 20 ran and gave −6.193 to +5.044 mV at mean ± 3σ, against −6.193 to +5.043 mV at 1 ns in the clean-clone run of 7a9367f, and a run at typical without mismatch took 76 s against 115 s.
    * - Up to 1.64 V on the Cs input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and about 1.54 V in steady state (stress, typical).
      - The right plate took vcmi through a bare transmission gate, and its phase-1 step (the input's charge plus the summing nodes' common-mode error) reached the left plate faster than the mux path could take it.
-     - An rppd of about 150 kΩ in each right plate's phase-1 path (45 ns with Cs at typical). The plates now reach 1.43 V at slow_cold and 1.50 V at fast_hot (stress, schematic core) for under 1 ns at the start of phase 1, from the channel charge of the closing switches.
+     - An rppd in each right plate's phase-1 path, first about 150 kΩ, now about 75 kΩ on the plate side of its switch (the rows below).
+   * - With the right-plate switch on a local NOR of p1b and p1eb and its 150 kΩ between the switch and ib_int, the input plates reached 1.47 V (slow_cold) to 1.49 V (fast_hot) at the start of phase 1 (stress, clean-clone runs of b060374, e7a0744 and ded1646).
+     - The switch joined the right plate to slowp, which sat at vcmi on about 100 fF between switch and resistor, while p1 was still high and the left plate still floated, so the step between the summing-node level and vcmi reached the left plate at once.
+     - The resistor sits on the plate side and the switch, on p1e and p1eb, on the ib_int side, so no node held at vcmi sits beside the plate; the NOR and its inverter (6 devices) are gone. With a 1.3 V test input in steady state the plates now reach 1.31 V, the input plus the charge of the closing switch, at the start of phase 1 (stress at typical, schematic blocks and extracted core, reltol 1e-3). The right plate follows the left plate's step through Cs at the start of phase 1 and reaches 3.08 V (typical) to 3.41 V (fast_hot) before it settles; every device on it is sg13_hv.
+   * - With the resistor on the plate side at 290 µm (about 150 kΩ), the ΔVBE that Cs held where the right plates open read 0.42 % above the DC value of the dvbe bench at slow_cold and −40 °C (41.92 against 41.75 mV), 41.67 mV after a vrefn phase 2 and 42.16 mV after a vrefp phase 2 (tempsense at slow_cold, sampling deck, extracted core).
+     - The step of each plate at the start of phase 1 settles through the resistor in series with the tap's source, the 1-unit leg of the core (about 30 kΩ at 0.71 µA and −40 °C), and at ss with wcs passives and −40 °C the end of phase 1 still holds a part of it. With the old placement slowp took part of the step at once.
+     - A resistor of 145 µm (about 75 kΩ). In the sampling deck at slow_cold and −40 °C the mean of both references read +0.39 % at 290 µm, +0.09 % at 200 µm and +0.05 % at 145 µm above the DC value. The mux path (2.7 kΩ or less) still takes the step about 28 times faster than the plate's resistor.
+   * - At the start of phase 2 in the first cycles after the select changes from the nMOS monitor to a 1.3 V test input, the input plate reaches 1.49 V at typical, 1.45 V at slow_cold and 1.53 V at fast_hot (stress at 55.52 µs, this circuit).
+     - p2e joins the right plate to the summing node about 0.4 ns before p2 joins the left plate to its reference. The summing node still holds the monitor's charge balance, about 0.3 V above the right plate's phase-1 level, and the floating left plate follows the step.
+     - None. The mux switch is open at that instant, so the level reaches neither the mux output (at most 1.32 V at every corner, the 1.3 V input plus its switch charge) nor an sg13_lv node (lv_node at most 0.69 V), and every device on the plate is sg13_hv. A right-plate phase 2 that closes after p2 would take a gate of 6 devices, about 1.2 % of a whole-circuit cycle. plate_max_v stays on signoff/pending as a figure.
+   * - After enable into a 1.3 V test input the summing nodes went to −0.46 V (slow_cold), −0.39 V (typical) and −0.29 V (fast_hot) for two or three cycles (whole-macro runs of the design review, W11).
+     - The phases ran while the generator was still starting (ib_int at 0.40 V 8 µs after enable), so the OTA had too little bias to hold its summing nodes while the plates switched.
+     - ptat_gen gives a started output: a third-size copy of the mirror against its own 0.1 µA sink, through a slow inverter, which holds clock_gen's run_h low until the copy wins. The startup bench reads started 3.2 µs (slow_cold), 2.6 µs (typical) and 2.3 µs (fast_hot) after enable, at 86, 73 and 57 % of the final unit current, and the lowest summing-node level over the whole stress run is now −0.019 V (typical), −0.017 V (slow_cold) and −0.016 V (fast_hot) (stress sum_min_v).
    * - While disabled, the plates and summing nodes kept the charge of the last conversion or of the supply ramp.
      - Both phases are open while en is low.
      - nMOS park switches on enb_h hold the left plates, right plates and summing nodes at vss. With enable straight into a monitor, the sg13_lv nodes stay at or below 0.73 V (stress at three corners, clean-clone run).
@@ -152,6 +167,9 @@ Input multiplexer
    * - Symptom
      - Cause
      - Fix
+   * - At ff, 125 °C and 3.0 V the mux's on-resistance at a 1.3 V input was 3.56 kΩ against its 2.7 kΩ design target (input_mux at the crossing ff_hot_3v0, ``make crossings``); settling still took 64.7 ns of the 480 ns phase.
+     - At 1.3 V on a 3.0 V supply both devices of each transmission gate have little drive, and less when hot.
+     - Pass and join gates 1.5 times wider (3 µm nMOS, 6 µm pMOS): 2.34 kΩ at that crossing and 1.63 to 1.74 kΩ at the others, with the stray gate drive at 0.029 to 0.069 V and the sensing inputs at 0.93 V at most (same run).
    * - The first multiplexer had 152 MOS, a delay chain for every path, and dominated the cost of a whole-circuit cycle although it only switches between conversions.
      - Break-before-make was made separately for every path.
      - A two-level tree (sel0_h picks within a pair, sel1_h picks the pair) with break-before-make inside each level, 62 MOS.
@@ -164,6 +182,281 @@ Input multiplexer
    * - The inner nodes of the second-level select stacks reached −3.7 V (lower_s1) and +4.8 V (upper_s2) for under 1 ns in whole-macro power-up runs, at enable and in the supply ramp.
      - While disabled both devices around each node are off, so the node floats, and the channel charge of the long (3 µm) stack devices is drawn from it when their gates switch.
      - lower_s1 is held at avdd and upper_s2 at vss while disabled by two 0.45/0.5 µm park devices. lower_s1 still dips to −1.3 V for under 1 ns at enable (power-up runs at typical), from the gate that closes on it; the input_mux block bench at slow_cold is unchanged (bbm gap 2.2 ns).
+
+Corner crossings
+----------------
+
+Each block's shortest bench ran once at the four crossings that the specification's ranges allow (``make crossings``, benches/crossings.toml, schematic blocks with the extracted core): ss devices at −40 °C and 3.0 V with wcs passives (ss_cold), ff devices at 125 °C and 3.0 V with bcs passives (ff_hot_3v0), ff devices at 125 °C and 3.6 V with wcs passives (ff_hot_wcs) and ss devices at −40 °C and 3.0 V with bcs passives (ss_cold_bcs). The rows with limits are the specification's where it has one (ota, ptat_startup, dvbe_error) and the blocks' design targets otherwise; rows with no limit are printed. The table is written by spotsigma/crossings.py from that run of the circuits of commit 937bf70 (25 December 2026). Every row holds at every crossing. The mux's on-resistance missed at ff_hot_3v0 in the first run of these benches and is mended (input multiplexer, above), and the OTA's cascode bias device was shortened for the same crossing (OTA and integrator, above). The integrator's leak prints as 1 at four digits (p of 0.99999).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
+     - Row
+     - Limit
+     - ss_cold
+     - ff_hot_3v0
+     - ff_hot_wcs
+     - ss_cold_bcs
+   * - OTA (ota)
+     - ota_gain (dB)
+     - at least 66
+     - 83.99 met
+     - 84 met
+     - 85.94 met
+     - 84.07 met
+   * -
+     - ota_phase_margin (deg)
+     - at least 60
+     - 87.3 met
+     - 86.15 met
+     - 87.24 met
+     - 86.41 met
+   * -
+     - ota_cm_phase_margin (deg)
+     - at least 60
+     - 88.53 met
+     - 88.3 met
+     - 88.53 met
+     - 88.31 met
+   * -
+     - ota_unity_gain (MHz)
+     - at least 10
+     - 18.94 met
+     - 27.2 met
+     - 21.88 met
+     - 23.79 met
+   * -
+     - ota_current (uA)
+     - no limit
+     - 29.01 to 29.03
+     - 60.86 to 60.87
+     - 50.75 to 50.76
+     - 35.37 to 35.39
+   * - comparator (comparator)
+     - comparator_offset (mV)
+     - no limit
+     - 0.00021
+     - 0.5002
+     - 0.5002
+     - 0.00021
+   * -
+     - comparator_hysteresis (mV)
+     - no limit
+     - 0.5039
+     - 0.4957
+     - 0.4964
+     - 0.5039
+   * -
+     - comparator_decision (ns)
+     - at most 10
+     - 3.125 met
+     - 2.74 met
+     - 2.188 met
+     - 3.125 met
+   * -
+     - comparator_current (uA)
+     - no limit
+     - 0.9012
+     - 1.349
+     - 1.633
+     - 0.9012
+   * - input mux (input_mux)
+     - mux_settling (ns)
+     - at most 480
+     - 63.1 met
+     - 65.69 met
+     - 64.41 met
+     - 63.1 met
+   * -
+     - mux_gap (ns)
+     - at least 0
+     - 2.384 met
+     - 3.503 met
+     - 2.965 met
+     - 2.384 met
+   * -
+     - mux_stray_gate (V)
+     - at most 0.3
+     - 0.02874 met
+     - 0.05081 met
+     - 0.06867 met
+     - 0.02874 met
+   * -
+     - mux_park (V)
+     - at most 0.01
+     - 2.148e-12 met
+     - 2.012e-06 met
+     - 2.8e-06 met
+     - 2.148e-12 met
+   * -
+     - mux_input_peak (V)
+     - at most 1.32
+     - 0.8153 met
+     - 0.8416 met
+     - 0.9251 met
+     - 0.8153 met
+   * -
+     - mux_on_resistance (kohm)
+     - at most 2.7
+     - 1.632 met
+     - 2.341 met
+     - 1.744 met
+     - 1.632 met
+   * - level shifter (level_up)
+     - level_up_rise (ns)
+     - no limit
+     - 2.395
+     - 2.592
+     - 2.128
+     - 2.369
+   * -
+     - level_up_fall (ns)
+     - no limit
+     - 2.287
+     - 1.447
+     - 1.098
+     - 2.288
+   * -
+     - level_up_duty (ns)
+     - at most 10
+     - 0.1079 met
+     - 1.145 met
+     - 1.03 met
+     - 0.08107 met
+   * -
+     - level_up_dvdd_off (V)
+     - at most 0.1
+     - 1.943e-12 met
+     - 4.243e-07 met
+     - 4.389e-07 met
+     - 1.942e-12 met
+   * - clock generator with two level shifters (clock_gen)
+     - clock_nonoverlap (ns)
+     - at least 10
+     - 13.81 met
+     - 17.01 met
+     - 16.49 met
+     - 11.87 met
+   * -
+     - clock_early (ns)
+     - at least 3, at most 8
+     - 5.076 met
+     - 6.604 met
+     - 6.185 met
+     - 4.532 met
+   * -
+     - clock_cmp_delay (ns)
+     - at least 0
+     - 5.319 met
+     - 6.362 met
+     - 5.853 met
+     - 4.715 met
+   * -
+     - clock_cmp_lead (ns)
+     - at least 0
+     - 18.78 met
+     - 23.52 met
+     - 22.59 met
+     - 16.29 met
+   * -
+     - clock_skew (ns)
+     - no limit
+     - 0.2583
+     - 0.2956
+     - 0.2596
+     - 0.2536
+   * -
+     - clock_phase_width (ns)
+     - at least 480
+     - 486.2 met
+     - 481.9 met
+     - 482.6 met
+     - 488.1 met
+   * -
+     - clock_stopped
+     - at most 0
+     - 0 met
+     - 0 met
+     - 0 met
+     - 0 met
+   * -
+     - clock_current (uA)
+     - no limit
+     - 4.668
+     - 5.608
+     - 7.986
+     - 4.41
+   * - integrator with OTA, clock_gen, level_up and comparator (model)
+     - integrator_leak
+     - at least 0.9998
+     - 1 met
+     - 1 met
+     - 1 met
+     - 1 met
+   * -
+     - integrator_gain
+     - at least 0.2475, at most 0.2525
+     - 0.251 met
+     - 0.2511 met
+     - 0.2509 met
+     - 0.2511 met
+   * -
+     - integrator_upper (V)
+     - at least 0.99, at most 1.01
+     - 1.001 met
+     - 1.001 met
+     - 1.001 met
+     - 1.001 met
+   * -
+     - integrator_lower (V)
+     - at least -1.01, at most -0.99
+     - -1.001 met
+     - -1.001 met
+     - -1.001 met
+     - -1.001 met
+   * -
+     - integrator_ota_gain (dB)
+     - at least 66
+     - 84.76 met
+     - 81.11 met
+     - 85.95 met
+     - 84.82 met
+   * - PTAT generator with the core (startup)
+     - ptat_startup (us)
+     - at most 50
+     - 4.013 met
+     - 27.51 met
+     - 21.32 met
+     - 13.38 met
+   * -
+     - ptat_monitor_n (V)
+     - at most 1.32
+     - 0.3262 met
+     - 0.1804 met
+     - 0.1699 met
+     - 0.333 met
+   * -
+     - ptat_monitor_p (V)
+     - at most 1.32
+     - 0.5296 met
+     - 0.4358 met
+     - 0.4159 met
+     - 0.5433 met
+   * - sensing core, extracted, with the generator (dvbe)
+     - dvbe_error (%)
+     - at least -1, at most 1
+     - -0.07913 met
+     - 0.3061 met
+     - -0.3834 met
+     - 0.3981 met
+   * -
+     - dvbe_bias (uA)
+     - no limit
+     - 0.714
+     - 1.503
+     - 1.241
+     - 0.8723
 
 Whole-circuit simulation
 ------------------------
@@ -186,7 +479,7 @@ Whole-circuit simulation
      - The core ΔVBE is taken where Cs samples it, 470 ns into phase 1. The reading error fell to 0.0002 FS.
    * - The right plates of Cs closed about 0.2 ns before the left plates at the start of phase 1, so the floating left plates followed most of the step to vcmi and reached 1.53 V at start-up.
      - clock_gen's p1e rises slightly ahead of p1.
-     - The right-plate switch is driven by a local NOR of p1b and p1eb, so it closes a gate delay after both and still opens with p1e. The stress bench still reads up to 1.64 V on the input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and up to 0.98 V on mon_n in the first cycle after the select change from the test input to the nMOS monitor, when the right plates step up by the change of common mode (stress runs at the three corners, reltol 1e-4). The sg13_lv limit of 1.32 V holds at every corner, and stress.plate_max_v is printed for the record.
+     - The right-plate switch was driven by a local NOR of p1b and p1eb, so it closed a gate delay after both and still opened with p1e. That gate is gone since the resistor sits on the plate side (OTA and integrator). With it the stress bench still read up to 1.64 V on the input plates and 1.48 V on the mux output in the first cycles after enable with the test input at 1.3 V, and up to 0.98 V on mon_n in the first cycle after the select change from the test input to the nMOS monitor, when the right plates step up by the change of common mode (stress runs at the three corners, reltol 1e-4). The sg13_lv limit of 1.32 V holds at every corner, and stress.plate_max_v is printed for the record.
    * - signoff notes for mean192 and stress that their operating point converged only through ngspice's transient fallback, so a node may float or be unsettled at the start.
      - Both start from supplies at 0 V with every block disabled, where the latches and the parked nodes have no defined DC level.
      - None yet. The figures are read long after the supply ramp, the start-up and the settle cycles of the sequencer, and the function bench, with the same start, had no such note.
@@ -310,6 +603,15 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
    * - The planted fault with the OTA's pMOS cascodes on vss gave no temperature_error, because the extraction stopped on the degraded block instead of measuring it. Its gain run stopped with a timestep error at −40 °C, the first temperature of the temperature bench. A comparator offset beyond the ±3 mV staircase, below the comparator's 4.4 mV offset σ, gave "0 flips", and a leak that the OTA gain does not cause ended as a decay-check error.
      - Every run assumed a healthy block. The staircase was centred on zero, the gain had no way round a run that stopped, and p came from the gain formula alone, so a decay far from it could only stop the bench.
      - A coarse staircase (threshold_coarse) places the fine one, which costs 40 comparator cycles more (81 against 41), and a staircase run that stops is repeated with a 1 ns step. Where the gain run stops, a sweep of operating points from the held levels gives the gain. For the OTA with its cascodes on vss at −40 °C (typical, held levels of its own cycles run) the sweep read 273 where the small-signal run stopped, and for the unchanged OTA both read 27,869 at 27 °C. p is the decay wherever 1 − p_decay reaches 1e-4. With these changes the model bench at the three corners gave the same p, p_decay, g, t, a, b, OTA gain and Cp as before in every printed digit, in 53 s of CPU time at typical against 46 s (schematic blocks). The planted fault is now the one in the README, which the model bench reads as p_decay = 0.953 with p_gain = 0.99999 at each corner.
+   * - The temperature bench refused its sampling run at typical and 27 °C once the right-plate resistors had moved to the plate side: the summing nodes drifted −3.8 mV over the four sampled cycles.
+     - The sampling deck starts the summing nodes at the plates' charge balance plus fitted constants for the charge of the switches, and the constants had been fitted to the earlier placement, which moved the settled level by up to 12 mV.
+     - Refitted from 40-cycle runs of the deck at typical (−40, 27 and 125 °C at 3.3 V, 27 °C at 3.0 and 3.6 V): the settled level is the charge balance plus 24.4 mV/V · vdd − 0.224 mV/K · T − 58.5 mV, within 0.6 mV of those runs, 3.1 mV at ss, 3.0 V, −40 °C and 0.1 mV at ff, 3.6 V, 125 °C. The bench still refuses a drift above 3 mV.
+   * - The sampling run stopped with "timestep too small" at its operating point at slow_cold and 125 °C, and at 70 °C with the deck's own option line, with reltol 1e-4 and with gmin 1e-12 alike; at typical and −40 °C only the third of these ran. With the resistors at 290 µm the first operating point at slow_cold and 125 °C had converged and the second had not, at 200 µm both converged.
+     - The NaN solution of the kit's PSP103 (whole-circuit simulation): a Newton path that leaves the physical range is not pulled back, and which path does changes with any detail of the netlist. The message names a generator npn13G2. Nodesets from the settled generator, nodesets on the mux output and the plates, no nodesets and no .ic all stopped the same way at 70 °C, and so did the deck with the started devices taken out.
+     - A run that stops is repeated with other option lines in turn: reltol 1e-4, gmin 1e-12, rshunt 1e11 and gmin 1e-9; the last two each ran the slow_cold 70 °C case through. The bench prints how many runs stopped before the one it takes (sampled_retries), and fails when every line stops. The DC ΔVBE at the operating point is still checked against the dvbe bench within 0.1 %.
+   * - At fast_hot and −40 °C the parameter extraction stopped in both OTA gain runs: the small-signal run's operating point and then the sweep's stopped with "timestep too small" at nodes ib and sump (tempsense at fast_hot, once the OTA's cascode bias device was 1/3 µm).
+     - The same NaN solution. The same sweep deck ran through with reltol 1e-3 in place of the header's 1e-4, and with the earlier 1/8 µm device.
+     - The gain sweep is repeated with an added option line, reltol 1e-3 and then gmin 1e-12, where its operating point stops (tests/test_extract.py).
    * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed |r/(2fs)|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
      - v0 = (v1 + v2)/2 from the first return of the count lies on a one-step grid, because v2 − v1 is odd, and the bits near v1 and v2 do not change for a fraction of a step, so the rising and falling rounding errors do not cancel. The trend of one ramp pair still rounds with the limit cycles for some offsets (up to 1.28).
      - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, the trim takes v0 where the trend at the end returns to the level before v1, and the tester runs a second ramp pair half a step on. trim_reference_v0 is the worst over ten phases and three starting states, 0.571 through the RTL engine (signoff sim of trim_reference at typical, model).

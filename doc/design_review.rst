@@ -206,8 +206,8 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W6
      - The model and the ΔVBE rows take the unloaded DC ΔVBE, while at slow_cold and −40 °C the ΔVBE that Cs samples is 0.13 % higher (about +0.3 K), because the 1-unit leg settles through the right plate's 150 kΩ.
      - moderate
-     - Not made yet.
-     - None.
+     - The temperature bench feeds the model the ΔVBE that the two Cs hold where the right plates open (benches/dvbe_sampled.sp: generator, extracted core, mux, clock generator and integrator, four cycles in both swap states, each state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference), and prints it beside the DC value of the dvbe bench. With the right-plate resistor moved to the plate side the difference at slow_cold and −40 °C first grew to 0.42 %; the resistor is now about 75 kΩ (145 µm), which brought it to +0.053 % there, with +0.045 % at typical and +0.059 % at fast_hot, each at −40 °C (tempsense at the three corners, circuits of 937bf70; design notes, OTA and integrator). The temperature error at the three corners is −0.59 to +0.17 °C in those runs. The ΔVBE rows still judge the DC value of the dvbe bench.
+     - temperature_error and temperature_error_stretch at every corner from the sampled ΔVBE, with sampled_dc_pct printed at each temperature; tests/test_tempsense.py (the weighting, a sampling log, a cut or garbled log, the repeat of a stopped run).
    * - W7
      - A whole-circuit cycle costs 7 to 11 s of CPU time at trtol 1, and at ngspice's default trtol of 7 every run stops with a timestep error at a phase start, at the comparator decision or in the supply ramp. The 32 dummy PMOS of the drawn core cost 11 % of a cycle.
      - serious
@@ -216,28 +216,28 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W8
      - The corner crossings that the specification's ranges allow were run for ptat_gen and sense_core only.
      - moderate
-     - Not made yet.
-     - None.
+     - Every block's shortest bench ran once at the four crossings (``make crossings``, benches/crossings.toml, outside CI). The mux's on-resistance missed its 2.7 kΩ target at ff, 125 °C and 3.0 V (3.56 kΩ) and its pass gates are 1.5 times wider (2.34 kΩ); the OTA's cascode bias device is 1/3 µm for the same crossing. Every row then holds at every crossing.
+     - The crossing table in doc/design_notes.rst (Corner crossings), from the run of the circuits of 937bf70; tests/test_crossings.py for the table's reader.
    * - W9
      - temperature_error runs nominal devices only, and the trim's gain m cancels in the error, so the row does not exercise the trim.
      - moderate
-     - Not made yet.
-     - None.
+     - ``make temperature_mismatch`` runs the temperature bench on MISMATCH_N fixed-seed mismatch samples at typical, each with its own 27 °C scale, and prints the mean and the mean ± 3σ at −40, 0, 70 and 125 °C (27 °C is zero by construction). MISMATCH_FIG The README says that m cancels in the error.
+     - benches/temperature_mismatch.toml (outside CI, about 10 CPU-minutes a sample) and the datasheet's section from that run.
    * - W10
      - The Cs plate overshoot (1.47 to 1.49 V) comes from the right plate sharing charge with slowp when p1r closes while p1 is still high, not from switch charge.
      - minor
-     - Not made yet.
-     - stress prints plate_max_v, and plate_max_v stands on signoff/pending.
+     - The resistor sits on the plate side and the switch, on p1e, on the ib_int side, and the NOR that drove it is gone: with a 1.3 V test input the plates reach 1.31 V at the start of phase 1. A second overshoot remains at the start of phase 2 in the first cycles after a change from a monitor to a 1.3 V test input, 1.45 to 1.53 V, while the mux switch is open (p2e joins the summing node 0.4 ns before p2 joins the reference). The mux output stays at or below 1.32 V and lv_node at or below 0.69 V, so plate_max_v stays on signoff/pending, restated as that figure with its cause.
+     - stress at the three corners (plate_max_v, plate_min_v, right_plate_max_v and right_plate_min_v printed); signoff/pending.
    * - W11
      - After enable into a 1.3 V test input the summing nodes go to −0.29 to −0.46 V for two or three cycles, because the phases run before the generator has started, and stress reads maxima only.
      - minor
-     - Not made yet.
-     - None.
+     - ptat_gen gives a started output (a third-size mirror copy against its own 0.1 µA sink, through a slow inverter), and clock_gen starts its phases on it. started rises 2.3 to 3.2 µs after enable, at 57 to 86 % of the final current, and stays at vss while disabled. The lowest summing-node level in the stress run is −0.016 to −0.019 V at the three corners. The added devices sit at the end of the generator, so each fixed-seed mismatch sample draws other numbers for every device after them (README, Results).
+     - stress at the three corners (sum_min_v, plate_min_v); startup prints started_us, started_fraction and started_off_v.
    * - W12
      - ptat_startup judges start-up against its own final value, and the ota bench biases with an ideal current 8 % above the generator at slow_cold and 14 % below at fast_hot.
      - minor
-     - Not made yet.
-     - None.
+     - The startup bench copies the generator's PTAT resistor under (kT/q)·ln 8 and takes the time at which the unit current stays within 10 % of that expected value, beside the time to within 5 % of its own final value; a current that ends outside the band counts as not started. The settled current lies +0.8 % (slow_cold), +3.3 % (typical) and +5.7 % (fast_hot) above the ideal expectation, the kit's npn13G2 excess over (kT/q)·ln 8. The ota bench biases the OTA from the generator (1.43, 2.05 and 3.03 µA at the three corners) with vcmi from its ib_int node.
+     - ptat_startup (the larger of both times) and the three OTA rows at every corner; the crossing table.
 
 W7: before and after at typical
 -------------------------------
@@ -310,7 +310,10 @@ The one figure that moved is the triangular reading at ±0.5 FS. At ±0.5 FS the
 Cases not run yet
 -----------------
 
-The corner crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) were run for ptat_gen and sense_core only, in their dvbe and startup benches. They have not been run for the other blocks. The case of avdd coming up 10 µs before dvdd starts at every corner in the whole macro (``make powerup``, V5), and the stress bench ramps both supplies together.
+- The corner crossings ran each block's shortest bench once (``make crossings``), not the whole macro, so no whole-circuit row (mean192, function, monitor, stress, power) has been run at a crossing.
+- Mismatch runs at typical only: the offset (20 samples), the ΔVBE rows (20), the monitor code (8) and the temperature error over mismatch (20, outside CI). None runs at slow_cold or fast_hot.
+- The stress bench ramps both supplies together. avdd coming up 10 µs before dvdd starts at every corner in the whole macro (``make powerup``, V5), a run on the circuits before the started output and the plate-side resistors; it has not been repeated since.
+- The select-change run (``make select_change``) is also from before those changes.
 
 Review of the trend estimator
 -----------------------------

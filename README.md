@@ -87,8 +87,9 @@ Only the agreeing fraction resolves a 10 mV offset or a 2 % gain error over 192 
 
 The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quantizer u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))), with x and u in volts at the modulator input and the integrator output. model/extract.py takes its parameters at a corner from short block runs through signoff's header and netlist: the bias point, 17 integrator cycles with the comparator (g, a, b and the decay of the state), two staircases on the comparator (t) and the OTA's DC gain with Cs, Ci and the summing-node capacitance. The coarse staircase rises through ±78 mV in 4 mV steps and the fine one rises and falls through ±3 mV in 0.3 mV steps about the coarse crossing, 81 comparator cycles in all, so an offset of several tens of millivolts is measured. Where the small-signal gain run stops, the gain is the slope of 21 swept operating points. p is the decay of the state wherever 1 − p reaches 1e-4, and otherwise the gain formula's value, which the decay then checks within a factor of 3. The model bench prints both values of p, which one the model takes (p_from_decay) and which run gave the gain (ota_gain_from_sweep) at every corner.
 
-The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the extracted core and the generator give ΔVBE in both swap states, block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
+The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the dvbe bench's deck gives the DC ΔVBE of the extracted core and the generator in both swap states, and benches/dvbe_sampled.sp gives the ΔVBE that the two Cs hold where the right plates open: generator, core, mux, clock generator and integrator for four cycles, each swap state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference. The bench prints both (dvbe_dc_mv and dvbe_mv) and their difference (sampled_dc_pct), and the model converts the sampled value. A sampling run that stops at its operating point, which the kit's PSP103 does at some corners and temperatures and not at others, is repeated with other option lines, and the bench prints how many stopped (sampled_retries). Block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. Every reading is divided by the same m and α is taken from the 27 °C reading so divided, so m cancels in the error: a trim gain of 1.0 and one of 0.5 give the same figure (tests/test_tempsense.py), and the temperature rows do not exercise the trim, which the trim rows judge. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
 
+`make temperature_mismatch` runs the same bench outside CI on 20 fixed-seed mismatch samples at typical (about 10 CPU-minutes a sample), each with its own 27 °C scale, and prints the mean and the mean ± 3σ of the error at −40, 0, 70 and 125 °C; at 27 °C each sample's error is zero by construction. MISMATCH_README
 ### Trim
 
 The tester drives two ramp pairs through the test input, each a rising ramp from −0.9 to +0.9 of full scale over 2^17 cycles and the falling ramp after it, and starts the second pair half a ramp step (6.87 µV) on from the first. The engine runs once per pair. Besides v1, v2, the extreme and the longest 011 run of each pass, it sums the count over two 64-cycle halves after v1 and over two that open where the returning count is back at 53, about 65 cycles before v2, and keeps the first and last cycle at the extreme. spotsigma/trim.py takes each pass's v0 where the line through the two end sums returns to the level that the start sums give for the cycle before v1, so v0 has no one-step grid, and averages the four passes. m comes from the extremes and p from the 011 ranges (equation 12, the root above 0.5), as in sections 3.2 and 3.3 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator, and y = x/m + v0.
@@ -148,8 +149,18 @@ The flow (doc/flow.rst) takes spot_sigma_ctrl through the stock OpenROAD flow on
 
 ### Block benches
 
-These benches are run outside CI by `make blocks` (`signoff sim benches/blocks.toml BENCH --corner CORNER`). The figures below come from those runs on the schematic, with estimated wire loads.
+Each block has a bench of its own in benches/. ota, startup and dvbe run in CI at the three corners, as rows of signoff/spot_sigma.toml. level_up, clock_gen, comparator and input_mux run outside CI at the three corners (`make blocks`), and every block's shortest bench runs once at the four crossings of the specification's ranges (`make crossings`, benches/crossings.toml): ss at −40 °C and 3.0 V with wcs passives (ss_cold), ff at 125 °C and 3.0 V with bcs passives (ff_hot_3v0), ff at 125 °C and 3.6 V with wcs passives (ff_hot_wcs), and ss at −40 °C and 3.0 V with bcs passives (ss_cold_bcs). The table gives the worst of each bench's design targets over the four crossings, from the `make crossings` run of the circuits of commit 937bf70 (schematic blocks, extracted core, estimated wire loads); the full table is in doc/design_notes.rst (Corner crossings). Every target holds at every crossing.
 
+| Block (bench) | Target | Worst over the crossings | Where |
+|---|---|---|---|
+| OTA (ota) | gain at least 66 dB, phase margins at least 60°, unity gain at least 10 MHz | 83.99 dB, 86.15°, 88.30° (common mode), 18.94 MHz | ss_cold, ff_hot_3v0, ff_hot_3v0, ss_cold |
+| comparator (comparator) | decision within 10 ns | 3.125 ns | ss_cold |
+| input mux (input_mux) | settled in 480 ns, on-resistance at most 2.7 kΩ, stray gate drive at most 0.3 V, sensing inputs at most 1.32 V | 65.69 ns, 2.341 kΩ, 0.069 V, 0.925 V | ff_hot_3v0, ff_hot_3v0, ff_hot_wcs, ff_hot_wcs |
+| level shifter (level_up) | duty error at most 10 ns, output at most 0.1 V with dvdd off | 1.145 ns, 0.44 µV | ff_hot_3v0, ff_hot_wcs |
+| clock generator (clock_gen) | non-overlap at least 10 ns, early phases 3 to 8 ns ahead, phases at least 480 ns | 11.87 ns, 4.53 to 6.60 ns, 481.9 ns | ss_cold_bcs, both, ff_hot_3v0 |
+| integrator (model) | p at least 0.9998, g within 1 % of 0.25, references within 1 % of ±1 V, OTA gain at least 66 dB | p 0.99999, g 0.2509 to 0.2511, ±1.001 V, 81.1 dB | every crossing, ff_hot_3v0 |
+| PTAT generator (startup) | start-up within 50 µs, monitors at most 1.32 V | 27.51 µs, 0.543 V | ff_hot_3v0, ss_cold_bcs |
+| sensing core (dvbe) | ΔVBE within ±1 % of (kT/q) ln 8 | +0.398 % and −0.383 % | ss_cold_bcs, ff_hot_wcs |
 
 The comparator offset has a σ of 4.4 mV over 20 mismatch samples at typical. A first-order modulator moves only its integrator state by it.
 
@@ -249,7 +260,7 @@ fault_circuit_model is a slip that the OTA's own benches cannot see, since the O
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over four clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.47 to 1.49 V for under 1 ns at the start of phase 1, above the 1.3 V that the plan sets for the input side of Cs, while the sg13_lv nodes stay at or below 0.73 V.
+Every part of the specification is built. signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over four clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
