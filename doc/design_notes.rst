@@ -592,7 +592,7 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
      - After enable the output common mode rises from about 1.2 V to 1.71 V with a ratio of about 0.74 a cycle through the switched-capacitor loop, and the hold step follows it by about 0.14 mV per volt.
      - The fit takes the output common mode of each hold step as a term of its own. It read 1.27e-5 at typical and −40 °C against 1.36e-5 from holds after 25 settling cycles.
    * - A hold step after a step with Q = b carried 2 to 6 µV more than one after Q = a.
-     - The right plates settle through their 150 kΩ path to a few microvolts in phase 1, and after Q = b the left plates jump by 1 V at x = +1 V.
+     - The right plates settle through their resistor (then 150 kΩ) to a few microvolts in phase 1, and after Q = b the left plates jump by 1 V at x = +1 V.
      - Every hold of the decay fit follows a step with Q = b.
    * - The cycles run stopped with "timestep too small" at the header's option set (reltol 1e-4) at 45 µs, and with the whole-circuit option set at 31 to 35 µs in 35-cycle runs at typical and −40 °C (node avdd).
      - The NaN solution at a clock edge described under whole-circuit simulation.

@@ -146,7 +146,7 @@ The whole circuit at its first cut was reviewed the same way, by reading every n
    * - V3
      - The sequencer raises en and sets sel on the same edge, but enabling straight into a monitor select was never stressed, and the Cs input plates reached 1.64 V and the mux output 1.48 V after enable.
      - serious
-     - Six park switches on enb_h hold the left plates, right plates and summing nodes at vss while disabled, and each right plate takes its phase-1 level through about 150 kΩ of rppd. The stress bench selects mon_n and then mon_p while disabled and enables into each. In the clean-clone run of b060374 (whole-circuit option set in the stress bench) the plates still reach 1.47 V (slow_cold), 1.49 V (typical) and 1.49 V (fast_hot); the run of 9ad6b4f read 1.43, 1.46 and 1.50 V for under 1 ns at the start of phase 1, from the channel charge of the closing switches, while the sg13_lv nodes stay at or below 0.73 V and VCE at or below 0.83 V. Bringing the plates to 1.3 V needs the switch charge cut and was not attempted.
+     - Six park switches on enb_h hold the left plates, right plates and summing nodes at vss while disabled, and each right plate takes its phase-1 level through rppd, now about 75 kΩ on the plate side of its switch (W10). The stress bench selects mon_n and then mon_p while disabled and enables into each. In the clean-clone run of b060374 (whole-circuit option set in the stress bench) the plates still reach 1.47 V (slow_cold), 1.49 V (typical) and 1.49 V (fast_hot); the run of 9ad6b4f read 1.43, 1.46 and 1.50 V for under 1 ns at the start of phase 1, from the channel charge of the closing switches, while the sg13_lv nodes stay at or below 0.73 V and VCE at or below 0.83 V. Bringing the plates to 1.3 V needs the switch charge cut and was not attempted.
      - npn_vce and lv_node at every corner (stress); plate_max_v printed
    * - V4
      - The function bench read its reference one cycle late: the decision counted on edge k + 2 was made on the sample taken 470 ns after edge k, but the trace was read at t − 1.03 µs.

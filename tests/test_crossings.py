@@ -49,35 +49,25 @@ def test_missing_folder_fails(tmp_path):
         crossings.table([CASES / "cold", tmp_path / "absent"], CONFIG)
 
 
-def test_missing_row_fails(tmp_path):
+def drop_ota_current(text):
+    return "".join(line for line in text.splitlines(True) if "ota_current" not in line)
+
+
+@pytest.mark.parametrize("corner,edit,message", [
+    ("hot", drop_ota_current, "ota_current is missing at hot"),
+    ("cold", lambda text: text.replace("| 83.982 | dB | cold |", "| 83.982 | dB cold |"), "unparsed line"),
+    ("cold", lambda text: text.replace("| 83.982 | dB | cold | 83.982 |", "| no figure | dB | cold | 83.982 |"),
+     "no figure"),
+    ("hot", lambda text: text.replace("missed on the schematic |\n| ota_gain", "failed to run |\n| ota_gain"),
+     "unknown status"),
+])
+def test_a_changed_table_fails(tmp_path, corner, edit, message):
     cold, hot = copy_cases(tmp_path)
-    path = hot / "spec" / "table.md"
-    path.write_text("".join(line for line in path.read_text().splitlines(True) if "ota_current" not in line))
-    with pytest.raises(CrossingError, match="ota_current is missing at hot"):
-        crossings.table([cold, hot], CONFIG)
-
-
-def test_garbled_line_fails(tmp_path):
-    cold, hot = copy_cases(tmp_path)
-    path = cold / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| 83.982 | dB | cold |", "| 83.982 | dB cold |"))
-    with pytest.raises(CrossingError, match="unparsed line"):
-        crossings.table([cold, hot], CONFIG)
-
-
-def test_row_without_figure_fails(tmp_path):
-    cold, hot = copy_cases(tmp_path)
-    path = cold / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| 83.982 | dB | cold | 83.982 |", "| no figure | dB | cold | 83.982 |"))
-    with pytest.raises(CrossingError, match="no figure"):
-        crossings.table([cold, hot], CONFIG)
-
-
-def test_unknown_status_fails(tmp_path):
-    cold, hot = copy_cases(tmp_path)
-    path = hot / "spec" / "table.md"
-    path.write_text(path.read_text().replace("missed on the schematic |\n| ota_gain", "failed to run |\n| ota_gain"))
-    with pytest.raises(CrossingError, match="unknown status"):
+    path = (cold if corner == "cold" else hot) / "spec" / "table.md"
+    changed = edit(path.read_text())
+    assert changed != path.read_text()
+    path.write_text(changed)
+    with pytest.raises(CrossingError, match=message):
         crossings.table([cold, hot], CONFIG)
 
 

@@ -16,7 +16,7 @@ spot-sigma is a temperature and process monitor for the built-in self-test of a 
              | integrator (Cs, Ci cap_cmim,  |----------->| comparator      |--> bit (dvdd)
              | ota, SC CMFB)                 |<-----------| StrongARM, SR   |
              +-------------------------------+   q, qb    | level shift     |
- clk, en, sel, swap (dvdd) --> level_up --> clock_gen --> phases
+ clk, en, sel, swap (dvdd) --> level_up --> clock_gen --> phases, once ptat_gen has started
  spot_sigma_ctrl (dvdd logic): sequencer (en, sel, swap, triangular decimation of each half)
                                 and characterization engine (v1, v2, extreme, 011 run, trend sums)
 ```
@@ -190,7 +190,7 @@ The project needs these tools on the machine, where the `chip` image has them: `
     make signoff    # builds the logic and the core layout, and runs signoff on every configuration in signoff/
     make test       # installs the Python packages and runs the tests
 
-.ci/run runs both and prints signoff/pending. `make flow` runs the logic through the OpenROAD flow alone, and `make datasheet RUN='…'` writes doc/datasheet.rst and its curves from the spec/ folder of a signoff run. Outside CI, `make layout` and `make plot` draw the core and its picture, `make blocks` runs the block benches, `make select_change` the settling after a select change (slow_cold, about 50 minutes), and `make powerup` the whole-macro power-up cases at three corners.
+.ci/run runs both and prints signoff/pending. `make flow` runs the logic through the OpenROAD flow alone, and `make datasheet RUN='…'` writes doc/datasheet.rst and its curves from the spec/ folder of a signoff run. Outside CI, `make layout` and `make plot` draw the core and its picture, `make blocks` runs the block benches, `make crossings` each block's shortest bench at the four corner crossings with their table, `make temperature_mismatch` the temperature error over 20 mismatch samples at typical (about 10 CPU-minutes a sample, `JOBS` side by side), `make select_change` the settling after a select change (slow_cold, about 50 minutes), and `make powerup` the whole-macro power-up cases at three corners.
 
 ## Sources
 
