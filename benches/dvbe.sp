@@ -30,19 +30,24 @@ cstarted started 0 20f
 * ota and integrator bias sinks, as in the receiving blocks
 vmota ib_ota ib_ota_sink 0
 xsota ib_ota_sink ib_ota_sink 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xsint ib_int ib_int 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+vmint ib_int ib_int_sink 0
+xsint ib_int_sink ib_int_sink 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * temperature in kelvin as a node voltage
 btemp tkelvin 0 v=temper+273.15
 rtemp tkelvin 0 1meg
 
 .control
-save v(vbe_a) v(vbe_b) i(vmota) v(tkelvin)
+save v(vbe_a) v(vbe_b) i(vmota) i(vmint) v(vbp) v(vbc) v(tkelvin)
 tran 20n 100u 0 0.1u
 let diff = v(vbe_a) - v(vbe_b)
 meas tran d_low avg diff from=55u to=59u
 meas tran d_high avg diff from=95u to=99u
 meas tran i_ota find i(vmota) at=99u
+* the generator's settled outputs, which the temperature bench's sampling deck takes as its bias
+meas tran i_int find i(vmint) at=99u
+meas tran bias_vbp_v find v(vbp) at=99u
+meas tran bias_vbc_v find v(vbc) at=99u
 meas tran tk find v(tkelvin) at=99u
 let ideal = 1.380649e-23 * tk / 1.602176634e-19 * ln(8)
 let dvbe_a_mv = 1000 * d_low
@@ -54,5 +59,11 @@ echo "dvbe_a_mv = $&dvbe_a_mv"
 echo "dvbe_b_mv = $&dvbe_b_mv"
 echo "ibias_ua = $&ibias_ua"
 echo "temp_k = $&tk"
+let bias_ota_ua = 1e6 * i_ota
+let bias_int_ua = 1e6 * i_int
+echo "bias_ota_ua = $&bias_ota_ua"
+echo "bias_int_ua = $&bias_int_ua"
+echo "bias_vbp_v = $&bias_vbp_v"
+echo "bias_vbc_v = $&bias_vbc_v"
 .endc
 .end

@@ -16,9 +16,20 @@ vswapb swapb_src 0 pwl(0 {(1-swap_start)*vdd} 2.52u {(1-swap_start)*vdd} 2.525u 
 rswapb swapb_src swapb_h 1k
 
 * Generator and core come first and in the order of the dvbe bench, so that a mismatch
-* sample draws the same devices in both decks. The generator has no self-heating, as in
-* the macro, because its npn13G2 stalled the operating point.
-xptat avdd 0 en_h enb_h vbp vbc ib_ota ib_int started ptat_gen selft=0
+* sample draws the same devices in both decks. The generator is disabled, and sources give
+* the core and the integrator the generator's settled outputs from the dvbe bench of the
+* same corner, temperature and sample (vbp_bias, vbc_bias, ib_ota_bias, ib_int_bias, set
+* by the temperature bench): the kit's npn13G2 in a running generator turned this deck's
+* operating point into NaN at some corners and temperatures (design notes).
+vgen_en gen_en 0 0
+vgen_enb gen_enb 0 {vdd}
+xptat avdd 0 gen_en gen_enb gen_vbp gen_vbc gen_ib_ota gen_ib_int gen_started ptat_gen selft=0
+rgen_ota gen_ib_ota 0 1meg
+rgen_int gen_ib_int 0 1meg
+vvbp vbp 0 {vbp_bias}
+vvbc vbc 0 {vbc_bias}
+iib_ota avdd ib_ota {ib_ota_bias}
+iib_int avdd ib_int {ib_int_bias}
 xcore avdd 0 vbp vbc en_h enb_h swap_h swapb_h vbe_a vbe_b mon_n mon_p sense_core
 
 * mux at the dVBE select, tester parked at the reference common mode
@@ -37,8 +48,7 @@ xmux avdd 0 en_h sel0_h sel1_h tin_p tin_n vbe_a vbe_b mon_n 0 mon_p 0 mux_p mux
 vclk clk_src 0 pulse({vdd_logic} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 1k
 xclk_shift avdd dvdd 0 clk clk_h clkb_h level_up
-* The phases run from en, not from the generator's started, because the operating point
-* starts with the generator running.
+* The phases run from en, because the bias is there from the operating point on.
 xphase avdd 0 clk_h en_h p1 p1b p1e p1eb p2 p2b p2e p2eb cmp clock_gen
 
 * decisions in place of the comparator: q high for the phase 2 of cycles 1 and 3, low for 2 and 4
@@ -62,9 +72,6 @@ cvbe_a vbe_a 0 40f
 cvbe_b vbe_b 0 40f
 cmux_p mux_p 0 30f
 cmux_n mux_n 0 30f
-cvbp vbp 0 60f
-cvbc vbc 0 60f
-cstarted started 0 20f
 ccmp_p out_p 0 50f
 ccmp_n out_n 0 50f
 ccmp cmp 0 30f
@@ -77,21 +84,15 @@ rtemp tkelvin 0 1meg
 * balance plus the charge of the switches, with constants fitted to long runs (design notes),
 * and cmfb where the ota puts it in a first phase 1.
 .param swap_start=1 sum_start=1.9 out_start=1.7 cmfb_start=0.8
-.param vbp_start={vdd-1.2} vbc_start={vdd-1.5} vg_start=1.6 e1_start=0.7 e2_start=0.7
 .ic v(xint.sump)={sum_start} v(xint.sumn)={sum_start} v(out_p)={out_start} v(out_n)={out_start}
 .ic v(xint.cmfb)={cmfb_start}
-
-* The operating point can miss the generator's started state, so the second one starts
-* from the first.
-.nodeset v(vbp)={vbp_start} v(vbc)={vbc_start} v(xptat.vg)={vg_start}
-.nodeset v(xptat.e1)={e1_start} v(xptat.e2)={e2_start}
 
 * rshunt gives the floating summing and cmfb nodes a path for the operating point
 .option method=gear reltol=1e-3 klu gmin=1e-10 trtol=1 rshunt=1e12
 
 .control
 save v(avdd) v(tkelvin) v(vbe_a) v(vbe_b) v(ib_int) v(vrefp) v(vrefn) v(xint.vocm) v(xint.vbcm) v(p1) v(p2)
-save v(vbp) v(vbc) v(xptat.vg) v(xptat.e1) v(xptat.e2) v(xint.cmfb)
+save v(xint.cmfb)
 save v(xint.leftp) v(xint.rightp) v(xint.leftn) v(xint.rightn) v(p1eb) v(xint.sump) v(xint.sumn)
 
 * operating point with swap high, for its dVBE and the levels to start from
@@ -106,19 +107,9 @@ let cmfb_level = v(xint.vbcm)[0] + 21.4e-3
 let feedback_drop = v(xint.vocm)[0] - v(xint.vbcm)[0] + 1e-3 * (56.7 * vdd_now - 0.091 * celsius - 145.2)
 let out_level = cmfb_level + feedback_drop
 set drop = $&feedback_drop
-let vbp_level = v(vbp)[0]
-let vbc_level = v(vbc)[0]
-let vg_level = v(xptat.vg)[0]
-let e1_level = v(xptat.e1)[0]
-let e2_level = v(xptat.e2)[0]
 alterparam sum_start = $&sum_level
 alterparam out_start = $&out_level
 alterparam cmfb_start = $&cmfb_level
-alterparam vbp_start = $&vbp_level
-alterparam vbc_start = $&vbc_level
-alterparam vg_start = $&vg_level
-alterparam e1_start = $&e1_level
-alterparam e2_start = $&e2_level
 reset
 
 * phase 1 alone, in which the ota's own common-mode loop sets the level of cmfb

@@ -21,6 +21,9 @@ SAME_DRAWS = 1e-3
 # summing-node drift over the sampled cycles, for a start within a few mV of settled
 SETTLED_MV = 3.0
 SAMPLES = ("low_refp", "low_refn", "high_refp", "high_refn")
+# figures of the dvbe run, and the sampling deck's bias parameters that they set, in V and A
+BIAS = {"bias_vbp_v": ("vbp_bias", 1.0), "bias_vbc_v": ("vbc_bias", 1.0),
+        "bias_ota_ua": ("ib_ota_bias", 1e-6), "bias_int_ua": ("ib_int_bias", 1e-6)}
 # the sampling deck's option line, and the lines tried in its place where a run stops
 SAMPLED_OPTIONS = ".option method=gear reltol=1e-3 klu gmin=1e-10 trtol=1 rshunt=1e12"
 FALLBACK_OPTIONS = (".option method=gear reltol=1e-4 klu gmin=1e-10 trtol=1 rshunt=1e12",
@@ -42,12 +45,22 @@ def core_dvbe(header, netlist, folder, temp_c):
     deck = spice.compose(f"* dvbe at {temp_c:g} C", header, netlist,
                          spice.bench_body(DVBE_DECK), temperature_c=temp_c)
     values = spice.run(deck, folder, f"dvbe_{label(temp_c)}")
-    for name in ("d_low", "d_high", "temp_k"):
+    for name in ("d_low", "d_high", "temp_k", *BIAS):
         if name not in values:
             raise TempsenseError(f"the dVBE run at {temp_c:g} C printed no {name}")
     if abs(values["temp_k"] - (temp_c + law.KELVIN)) > 1e-6:
         raise TempsenseError(f"the dVBE run ran at {values['temp_k']} K, not {temp_c:g} C")
-    return values["d_low"], values["d_high"]
+    return values["d_low"], values["d_high"], bias_params(values, temp_c)
+
+
+def bias_params(values, temp_c):
+    """The generator's settled outputs of a dvbe run, as the sampling deck's bias parameters."""
+    currents = [values["bias_ota_ua"], values["bias_int_ua"]]
+    if not all(0.2 < current < 10 for current in currents):
+        raise TempsenseError(f"the generator was not running in the dVBE run at {temp_c:g} C: {currents} uA")
+    if not 0 < values["bias_vbc_v"] < values["bias_vbp_v"]:
+        raise TempsenseError(f"vbp and vbc of the dVBE run at {temp_c:g} C are out of order")
+    return {param: values[name] * scale for name, (param, scale) in BIAS.items()}
 
 
 def reference_weighted(after_refp, after_refn):
@@ -110,10 +123,12 @@ def run_sampled(deck_for, folder, temp_c):
                          + "; ".join(errors))
 
 
-def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high):
+def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias):
     """dVBE with swap low and high as Cs samples it, in volts, and the runs that stopped."""
+    params = ".param " + " ".join(f"{name}={value:.9g}" for name, value in sorted(bias.items())) + "\n"
+
     def deck_for(body):
-        return spice.compose(f"* sampled dvbe at {temp_c:g} C", header, netlist, body,
+        return spice.compose(f"* sampled dvbe at {temp_c:g} C", header, netlist, params + body,
                              temperature_c=temp_c)
 
     values, retries = run_sampled(deck_for, folder, temp_c)
@@ -153,10 +168,10 @@ def main():
     readings = {}
     nominal_params = None
     for temp_c in TEMPERATURES_C:
-        dc_low, dc_high = core_dvbe(header, netlist, folder, temp_c)
+        dc_low, dc_high, bias = core_dvbe(header, netlist, folder, temp_c)
         if dc_low <= 0 or dc_high >= 0:
             raise TempsenseError(f"dVBE does not change sign with swap at {temp_c:g} C")
-        swap_low, swap_high, retries = sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high)
+        swap_low, swap_high, retries = sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias)
         params = corner.model_params(folder / f"model_{label(temp_c)}", header, netlist,
                                      temperature_c=temp_c)
         if temp_c == law.NOMINAL_C:

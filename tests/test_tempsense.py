@@ -196,3 +196,26 @@ def test_every_option_set_stopping_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, ["stop one", "stop two", "stop three", "stop four", "stop five"])
     with pytest.raises(tempsense.TempsenseError, match="stop one; stop two; stop three; stop four; stop five"):
         tempsense.run_sampled(lambda body: body, tmp_path, 27.0)
+
+
+GOOD_BIAS = {"bias_vbp_v": 2.13377, "bias_vbc_v": 1.8813, "bias_ota_ua": 1.59172, "bias_int_ua": 1.60001}
+
+
+def test_the_dvbe_run_sets_the_bias_in_volts_and_amperes():
+    params = tempsense.bias_params(GOOD_BIAS, -40.0)
+    assert params == pytest.approx({"vbp_bias": 2.13377, "vbc_bias": 1.8813,
+                                    "ib_ota_bias": 1.59172e-6, "ib_int_bias": 1.60001e-6})
+
+
+@pytest.mark.parametrize("change", [{"bias_ota_ua": 0.0}, {"bias_int_ua": 0.05}, {"bias_ota_ua": 40.0},
+                                    {"bias_vbp_v": 1.8, "bias_vbc_v": 2.1}, {"bias_vbc_v": -0.1}])
+def test_a_generator_that_was_not_running_fails(change):
+    with pytest.raises(tempsense.TempsenseError):
+        tempsense.bias_params(dict(GOOD_BIAS, **change), 27.0)
+
+
+def test_the_sampling_deck_takes_every_bias_parameter():
+    body = spice.bench_body(tempsense.SAMPLED_DECK)
+    for param, _ in tempsense.BIAS.values():
+        assert "{" + param + "}" in body
+    assert "\n.param vbp_bias" not in body
