@@ -606,9 +606,9 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
    * - The temperature bench refused its sampling run at typical and 27 °C once the right-plate resistors had moved to the plate side: the summing nodes drifted −3.8 mV over the four sampled cycles.
      - The sampling deck starts the summing nodes at the plates' charge balance plus fitted constants for the charge of the switches, and the constants had been fitted to the earlier placement, which moved the settled level by up to 12 mV.
      - Refitted from 40-cycle runs of the deck at typical (−40, 27 and 125 °C at 3.3 V, 27 °C at 3.0 and 3.6 V): the settled level is the charge balance plus 24.4 mV/V · vdd − 0.224 mV/K · T − 58.5 mV, within 0.6 mV of those runs, 3.1 mV at ss, 3.0 V, −40 °C and 0.1 mV at ff, 3.6 V, 125 °C. The bench still refuses a drift above 3 mV.
-   * - The sampling run stopped with "timestep too small" at its operating point at slow_cold and 125 °C, and at 70 °C with the deck's own option line, with reltol 1e-4 and with gmin 1e-12 alike; at typical and −40 °C only the third of these ran. With the resistors at 290 µm the first operating point at slow_cold and 125 °C had converged and the second had not, at 200 µm both converged.
-     - The NaN solution of the kit's PSP103 (whole-circuit simulation): a Newton path that leaves the physical range is not pulled back, and which path does changes with any detail of the netlist. The message names a generator npn13G2. Nodesets from the settled generator, nodesets on the mux output and the plates, no nodesets and no .ic all stopped the same way at 70 °C, and so did the deck with the started devices taken out.
-     - A run that stops is repeated with other option lines in turn: reltol 1e-4, gmin 1e-12, rshunt 1e11 and gmin 1e-9; the last two each ran the slow_cold 70 °C case through. The bench prints how many runs stopped before the one it takes (sampled_retries), and fails when every line stops. The DC ΔVBE at the operating point is still checked against the dvbe bench within 0.1 %.
+   * - The sampling run stopped with "timestep too small" at its operating point at slow_cold and 125 °C, and at 70 °C with the deck's own option line, with reltol 1e-4 and with gmin 1e-12 alike; at typical and −40 °C only the third of these ran. With the resistors at 290 µm the first operating point at slow_cold and 125 °C had converged and the second had not, at 200 µm both converged. With two more option lines, one mismatch sample of ``make temperature_mismatch`` still stopped at 125 °C with all five.
+     - The NaN solution of the kit's PSP103 (whole-circuit simulation): a Newton path that leaves the physical range is not pulled back, and which path does changes with any detail of the netlist. Every message named the generator's first npn13G2 (xptat.xq1_0). Nodesets from the settled generator, nodesets on the mux output and the plates, no nodesets and no .ic all stopped the same way at 70 °C, and so did the deck with the started devices taken out.
+     - The generator in the sampling deck is disabled, kept in its place so that a mismatch sample draws the same devices as in the dvbe bench, and sources give the core and the integrator the generator's settled vbp, vbc and output currents, which the dvbe run of the same corner, temperature and sample prints. That sample then ran at 125 °C, and of four cases that had stopped only slow_cold at 70 °C still needed a second option line. A run that stops is repeated with reltol 1e-4, gmin 1e-12, rshunt 1e11 and gmin 1e-9 in turn; the bench prints how many runs stopped (sampled_retries) and fails when every line stops. The DC ΔVBE at the operating point is still checked against the dvbe bench within 0.1 %.
    * - At fast_hot and −40 °C the parameter extraction stopped in both OTA gain runs: the small-signal run's operating point and then the sweep's stopped with "timestep too small" at nodes ib and sump (tempsense at fast_hot, once the OTA's cascode bias device was 1/3 µm).
      - The same NaN solution. The same sweep deck ran through with reltol 1e-3 in place of the header's 1e-4, and with the earlier 1/8 µm device.
      - The gain sweep is repeated with an added option line, reltol 1e-3 and then gmin 1e-12, where its operating point stops (tests/test_extract.py).

@@ -206,7 +206,7 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W6
      - The model and the ΔVBE rows take the unloaded DC ΔVBE, while at slow_cold and −40 °C the ΔVBE that Cs samples is 0.13 % higher (about +0.3 K), because the 1-unit leg settles through the right plate's 150 kΩ.
      - moderate
-     - The temperature bench feeds the model the ΔVBE that the two Cs hold where the right plates open (benches/dvbe_sampled.sp: generator, extracted core, mux, clock generator and integrator, four cycles in both swap states, each state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference), and prints it beside the DC value of the dvbe bench. With the right-plate resistor moved to the plate side the difference at slow_cold and −40 °C first grew to 0.42 %; the resistor is now about 75 kΩ (145 µm), which brought it to +0.053 % there, with +0.045 % at typical and +0.059 % at fast_hot, each at −40 °C (tempsense at the three corners, circuits of 937bf70; design notes, OTA and integrator). The temperature error at the three corners is −0.59 to +0.17 °C in those runs. The ΔVBE rows still judge the DC value of the dvbe bench.
+     - The temperature bench feeds the model the ΔVBE that the two Cs hold where the right plates open (benches/dvbe_sampled.sp: extracted core, mux, clock generator and integrator, biased with the generator's settled outputs of the dvbe run, four cycles in both swap states, each state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference), and prints it beside the DC value of the dvbe bench. With the right-plate resistor moved to the plate side the difference at slow_cold and −40 °C first grew to 0.42 %; the resistor is now about 75 kΩ (145 µm), which brought it to +0.067 % there, with +0.057 % at typical and +0.064 % at fast_hot, each at −40 °C (tempsense at the three corners on the circuits of 937bf70 and the sampling deck of 56bb05e; design notes, OTA and integrator). The temperature error at the three corners is −0.60 to +0.18 °C in those runs. The ΔVBE rows still judge the DC value of the dvbe bench.
      - temperature_error and temperature_error_stretch at every corner from the sampled ΔVBE, with sampled_dc_pct printed at each temperature; tests/test_tempsense.py (the weighting, a sampling log, a cut or garbled log, the repeat of a stopped run).
    * - W7
      - A whole-circuit cycle costs 7 to 11 s of CPU time at trtol 1, and at ngspice's default trtol of 7 every run stops with a timestep error at a phase start, at the comparator decision or in the supply ramp. The 32 dummy PMOS of the drawn core cost 11 % of a cycle.
