@@ -68,6 +68,10 @@ class ConvergenceError(ExtractionError):
     pass
 
 
+class SweepError(ExtractionError):
+    """A gain sweep whose operating points give no gain."""
+
+
 class TimestepError(ConvergenceError):
     pass
 
@@ -559,7 +563,8 @@ echo "ota_gain_db = $&ota_gain_db"
 
 # Option lines for the gain sweep, tried in turn where its operating point stops: the kit's
 # PSP103 can turn one Newton path into NaN, and another reltol or gmin takes another path.
-SWEEP_OPTIONS = ("", ".option reltol=1e-3\n", ".option gmin=1e-12\n")
+SWEEP_OPTIONS = ("", ".option reltol=1e-3\n", ".option gmin=1e-12\n", ".nodeset v(ib)=0.9\n",
+                 ".option reltol=1e-3\n.nodeset v(ib)=0.9\n")
 
 
 def gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm, options=""):
@@ -595,13 +600,13 @@ def gain_from_sweep(trace):
     """DC gain of the ota from the swept operating points, as the slope of output on input."""
     inputs, outputs = trace["input"], trace["output"]
     if len(inputs) != SWEEP_POINTS:
-        raise ExtractionError(f"{len(inputs)} operating points in the gain sweep, expected {SWEEP_POINTS}")
+        raise SweepError(f"{len(inputs)} operating points in the gain sweep, expected {SWEEP_POINTS}")
     slope, intercept = np.polyfit(inputs, outputs, 1)
     residual = outputs - (slope * inputs + intercept)
     if not slope > 1:
-        raise ExtractionError(f"gain sweep slope {slope:.4g}: the ota does not amplify")
+        raise SweepError(f"gain sweep slope {slope:.4g}: the ota does not amplify")
     if np.max(np.abs(residual)) > 0.01 * np.ptp(outputs):
-        raise ExtractionError("the gain sweep is not linear over its span")
+        raise SweepError("the gain sweep is not linear over its span")
     return float(slope)
 
 
@@ -775,16 +780,17 @@ def ota_gain(folder, header, netlist, temperature_c, expected, ib_ota, out_cm, s
         return gain["ota_gain"], gain["cp_ff"] * 1e-15, False
     except ConvergenceError:
         pass
+    # A sweep that ends on a dead operating point (the OTA unbiased) is refused like one that
+    # stops, and the next option line is tried.
     for attempt, options in enumerate(SWEEP_OPTIONS):
         name = "gain_sweep" + (f"_retry{attempt}" if attempt else "")
         deck = gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm, options)
         try:
             values = simulate(folder, name, deck, expected, ["cp_ff"])
-            break
-        except ConvergenceError:
+            return gain_from_sweep(sweep_traces(folder)), values["cp_ff"] * 1e-15, True
+        except (ConvergenceError, SweepError):
             if attempt == len(SWEEP_OPTIONS) - 1:
                 raise
-    return gain_from_sweep(sweep_traces(folder)), values["cp_ff"] * 1e-15, True
 
 
 def extract(folder, header, netlist, temperature_c=None):

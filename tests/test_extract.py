@@ -323,9 +323,34 @@ def test_sweep_stopping_with_every_option_set_fails(tmp_path, kit, monkeypatch):
         raise extract.TimestepError(f"ngspice stopped on {name}")
 
     monkeypatch.setattr(extract, "simulate", stopping)
-    with pytest.raises(extract.TimestepError, match="stopped on gain_sweep_retry2"):
+    last = len(extract.SWEEP_OPTIONS) - 1
+    with pytest.raises(extract.TimestepError, match=f"stopped on gain_sweep_retry{last}"):
         extract.ota_gain(tmp_path, kit, netlist(tmp_path, IDEAL_OTA), None, 27.0, 2e-6, 1.7, 1.88)
-    assert names == ["gain", "gain_sweep", "gain_sweep_retry1", "gain_sweep_retry2"]
+    assert names == ["gain", "gain_sweep"] + [f"gain_sweep_retry{k}" for k in range(1, last + 1)]
+
+
+def test_a_sweep_on_a_dead_operating_point_is_repeated(tmp_path, kit, monkeypatch):
+    simulate = extract.simulate
+    names = []
+
+    def dead_first(folder, name, deck, *arguments, **options):
+        names.append(name)
+        if name == "gain":
+            raise extract.TimestepError("ngspice stopped with a timestep error")
+        values = simulate(folder, name, deck, *arguments, **options)
+        if name == "gain_sweep":
+            # the ota input held at one level whatever the sweep does, as an unbiased ota gives
+            for half in ("up", "down"):
+                path = Path(folder) / f"gain_sweep_{half}.txt"
+                rows = path.read_text().splitlines()
+                fixed = [rows[0]] + [" ".join(row.split()[:1] + ["-1.5e-03"] + row.split()[2:]) for row in rows[1:]]
+                path.write_text("\n".join(fixed) + "\n")
+        return values
+
+    monkeypatch.setattr(extract, "simulate", dead_first)
+    gain, cp, from_sweep = extract.ota_gain(tmp_path, kit, netlist(tmp_path, IDEAL_OTA), None, 27.0, 2e-6, 1.7, 1.88)
+    assert names == ["gain", "gain_sweep", "gain_sweep_retry1"]
+    assert from_sweep and gain == pytest.approx(25, rel=1e-3)
 
 
 def test_failed_gain_run_does_not_fall_back(tmp_path, kit, monkeypatch):
