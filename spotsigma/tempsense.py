@@ -20,6 +20,8 @@ FULL_SCALE_V = 1.0
 SAME_DRAWS = 1e-3
 # summing-node drift over the sampled cycles, for a start within a few mV of settled
 SETTLED_MV = 3.0
+# clock cycles added before the sampled ones where the fitted start misses by more than that
+LONG_SETTLE_CYCLES = 20
 SAMPLES = ("low_refp", "low_refn", "high_refp", "high_refn")
 # figures of the dvbe run, and the sampling deck's bias parameters that they set, in V and A
 BIAS = {"bias_vbp_v": ("vbp_bias", 1.0), "bias_vbc_v": ("vbc_bias", 1.0),
@@ -105,7 +107,7 @@ def option_variants(body):
     return [body] + [body.replace(SAMPLED_OPTIONS, line) for line in FALLBACK_OPTIONS]
 
 
-def run_sampled(deck_for, folder, temp_c):
+def run_sampled(deck_for, folder, temp_c, prefix="sampled"):
     """Figures of the first option set whose run ends, and how many runs stopped before it.
 
     The kit's PSP103 can turn the operating point of this deck into NaN at one corner and
@@ -114,13 +116,26 @@ def run_sampled(deck_for, folder, temp_c):
     body = spice.bench_body(SAMPLED_DECK)
     errors = []
     for attempt, variant in enumerate(option_variants(body)):
-        name = f"sampled_{label(temp_c)}" + (f"_retry{attempt}" if attempt else "")
+        name = f"{prefix}_{label(temp_c)}" + (f"_retry{attempt}" if attempt else "")
         try:
             return spice.run(deck_for(variant), folder, name), attempt
         except spice.SpiceError as error:
             errors.append(str(error))
     raise TempsenseError(f"the sampling run at {temp_c:g} C stopped with every option set: "
                          + "; ".join(errors))
+
+
+def longer_settle(body, cycles=LONG_SETTLE_CYCLES):
+    """The sampling deck with cycles more clock cycles before its four sampled ones."""
+    shift_us = float(cycles)
+    edits = [("2.52u", f"{2.52 + shift_us:g}u", 2), ("2.525u", f"{2.525 + shift_us:g}u", 2),
+             ("tran 2n 4.51u 0 20n", f"tran 2n {4.51 + shift_us:g}u 0 20n", 1)]
+    edits += [(f"rise={k}\n", f"rise={k + cycles}\n", 1) for k in (2, 3, 4, 5)]
+    for old, new, count in edits:
+        if body.count(old) != count:
+            raise TempsenseError(f"the sampling deck does not hold {old.strip()!r} {count} times")
+        body = body.replace(old, new)
+    return body
 
 
 def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias):
@@ -132,6 +147,10 @@ def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias):
                              temperature_c=temp_c)
 
     values, retries = run_sampled(deck_for, folder, temp_c)
+    if abs(values.get("summing_drift_mv", 0.0)) > SETTLED_MV:
+        # a start that the fitted levels miss, as a faulty integrator gives, settles for longer
+        values, more = run_sampled(lambda body: deck_for(longer_settle(body)), folder, temp_c, "sampled_long")
+        retries += 1 + more
     check_sampled(values, dc_low, dc_high, temp_c)
     return (reference_weighted(values["low_refp"], values["low_refn"]),
             reference_weighted(values["high_refp"], values["high_refn"]), retries)

@@ -219,3 +219,31 @@ def test_the_sampling_deck_takes_every_bias_parameter():
     for param, _ in tempsense.BIAS.values():
         assert "{" + param + "}" in body
     assert "\n.param vbp_bias" not in body
+
+
+def test_a_longer_settle_moves_the_samples_and_the_swap_by_its_cycles():
+    body = spice.bench_body(tempsense.SAMPLED_DECK)
+    longer = tempsense.longer_settle(body, cycles=20)
+    assert "tran 2n 24.51u 0 20n" in longer and "tran 2n 4.51u 0 20n" not in longer
+    assert [f"rise={k}\n" in longer for k in (22, 23, 24, 25)] == [True] * 4
+    assert "rise=2\n" not in longer and longer.count("22.52u") == 2 and longer.count("22.525u") == 2
+
+
+def test_a_deck_that_a_longer_settle_cannot_shift_fails():
+    body = spice.bench_body(tempsense.SAMPLED_DECK).replace("rise=5\n", "rise=6\n")
+    with pytest.raises(tempsense.TempsenseError, match="rise=5"):
+        tempsense.longer_settle(body)
+
+
+@pytest.mark.parametrize("drift,expected", [(-76.2, ["sampled_27", "sampled_long_27"]), (1.2, ["sampled_27"]),
+                                            (3.5, ["sampled_27", "sampled_long_27"])])
+def test_a_drifting_start_is_run_again_with_more_cycles(monkeypatch, tmp_path, drift, expected):
+    figures = {"low_refp": 0.0538, "low_refn": 0.0537, "high_refp": -0.0537, "high_refn": -0.0538}
+    calls = fake_runs(monkeypatch, [dict(figures, summing_drift_mv=drift), dict(figures, summing_drift_mv=0.4)])
+    monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
+    bias = tempsense.bias_params(GOOD_BIAS, 27.0)
+    low, high, retries = tempsense.sampled_dvbe("header.spice", "cells.spice", tmp_path, 27.0, 0.0538, -0.0538, bias)
+    assert [name for name, _ in calls] == expected
+    assert retries == len(expected) - 1
+    if len(expected) == 2:
+        assert "rise=22\n" in calls[1][1]
