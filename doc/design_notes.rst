@@ -489,6 +489,12 @@ Whole-circuit simulation
    * - With the generator's injector and the multiplexer's stack nodes changed, the stress bench (trapezoidal, reltol 1e-4, no XSPICE device, so trtol 7) stopped with "timestep too small" at node clk_h at 61 µs at typical, and at 19 µs with trtol 1 under trapezoidal or gear at reltol 1e-4.
      - The same NaN solution at a clock edge as in the power-up cases.
      - The stress bench runs the whole-circuit option set with trtol 1 (gear, reltol 1e-3, KLU, gmin 1e-10), which ran through at typical before the monitor was resized (lv_max_v 0.69 V, plate_max_v 1.46 V); the clean-clone run named in the README covers the committed circuit at every corner.
+   * - In the clean-clone run of 9454ff8 the planted fault fault_circuit_model was not caught: the temperature bench gave no figure at any corner, because the sampling run of the patched integrator drifted −75.7 to −76.8 mV on its summing nodes at −40 °C and the bench refused it.
+     - The fault joins the gate plates of the switched CMFB capacitors to the summing nodes in phase 2, so the summing nodes do not hold the common mode that the sampling deck's fitted start assumes; the refusal is an error of the bench, not a failed row.
+     - None yet. The refusal stays, since an unsettled start would give an untrusted ΔVBE. A run that drifts could be repeated with more settling cycles before the four sampled ones, which costs nothing where the start holds.
+   * - In the same run, mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, in the generator's first npn13G2 (xdut.xbias.xq1_0), so the monitor code's σ and the separation goal had no figure and the run ended SIGNOFF FAIL.
+     - The NaN solution of the kit's PSP103 in the supply ramp (whole-circuit simulation, above). The started devices at the end of the generator give every later device of each fixed-seed sample other draws, and this sample's draws meet it.
+     - None yet.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.
@@ -612,6 +618,9 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
    * - At fast_hot and −40 °C the parameter extraction stopped in both OTA gain runs: the small-signal run's operating point and then the sweep's stopped with "timestep too small" at nodes ib and sump (tempsense at fast_hot, once the OTA's cascode bias device was 1/3 µm).
      - The same NaN solution. The same sweep deck ran through with reltol 1e-3 in place of the header's 1e-4, and with the earlier 1/8 µm device.
      - The gain sweep is repeated with an added option line, reltol 1e-3 and then gmin 1e-12, where its operating point stops (tests/test_extract.py).
+   * - In the runs of ``make temperature_mismatch`` one or two of the 20 samples gave no figure: the small-signal gain run stopped at node ib (sample 8 at −40 °C, sample 14 at 0 °C), and the gain sweep was refused as "not linear over its span".
+     - The sweep moves the OTA's held output difference over ±20 mV, and at about 86 dB the input difference moves by about 1 µV, near the solver's voltage resolution, so the input values come out nearly constant and the fit of output on input is refused. In sample 14 every option line gave the same refusal.
+     - Not mended. A sweep that gives no gain is now refused like one that stops and the next option line is tried, which ran sample 8 through in the second run; sample 14 still gives no figure, so the mismatch rows have no figure and the datasheet has no mismatch section. A sweep of the input difference, or a tighter vntol in the sweep, is the next step.
    * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed |r/(2fs)|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
      - v0 = (v1 + v2)/2 from the first return of the count lies on a one-step grid, because v2 − v1 is odd, and the bits near v1 and v2 do not change for a fraction of a step, so the rising and falling rounding errors do not cancel. The trend of one ramp pair still rounds with the limit cycles for some offsets (up to 1.28).
      - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, the trim takes v0 where the trend at the end returns to the level before v1, and the tester runs a second ramp pair half a step on. trim_reference_v0 is the worst over ten phases and three starting states, 0.571 through the RTL engine (signoff sim of trim_reference at typical, model).

@@ -221,7 +221,7 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W9
      - temperature_error runs nominal devices only, and the trim's gain m cancels in the error, so the row does not exercise the trim.
      - moderate
-     - ``make temperature_mismatch`` runs the temperature bench on MISMATCH_N fixed-seed mismatch samples at typical, each with its own 27 °C scale, and prints the mean and the mean ± 3σ at −40, 0, 70 and 125 °C (27 °C is zero by construction). MISMATCH_FIG The README says that m cancels in the error.
+     - ``make temperature_mismatch`` runs the temperature bench on 20 fixed-seed mismatch samples at typical, each with its own 27 °C scale, and prints the mean and the mean ± 3σ at −40, 0, 70 and 125 °C (27 °C is zero by construction). Not complete: in its run one sample gave no figure (the OTA gain sweep at 0 °C, design notes), so the rows have no figure yet; the 19 other samples lie within −0.371 and +0.325 °C. The README says that m cancels in the error.
      - benches/temperature_mismatch.toml (outside CI, about 10 CPU-minutes a sample) and the datasheet's section from that run.
    * - W10
      - The Cs plate overshoot (1.47 to 1.49 V) comes from the right plate sharing charge with slowp when p1r closes while p1 is still high, not from switch charge.
@@ -314,6 +314,7 @@ Cases not run yet
 - Mismatch runs at typical only: the offset (20 samples), the ΔVBE rows (20), the monitor code (8) and the temperature error over mismatch (20, outside CI). None runs at slow_cold or fast_hot.
 - The stress bench ramps both supplies together. avdd coming up 10 µs before dvdd starts at every corner in the whole macro (``make powerup``, V5), a run on the circuits before the started output and the plate-side resistors; it has not been repeated since.
 - The select-change run (``make select_change``) is also from before those changes.
+- The commits after 9454ff8 (the gain sweep's fallbacks and the longer settle of a drifting sampling run) have had no clean-clone run; the longer settle ran on a copy with fault_circuit_model applied, at typical only.
 
 Review of the trend estimator
 -----------------------------

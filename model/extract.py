@@ -780,8 +780,9 @@ def ota_gain(folder, header, netlist, temperature_c, expected, ib_ota, out_cm, s
         return gain["ota_gain"], gain["cp_ff"] * 1e-15, False
     except ConvergenceError:
         pass
-    # A sweep that ends on a dead operating point (the OTA unbiased) is refused like one that
-    # stops, and the next option line is tried.
+    # A sweep that gives no gain is refused like one that stops, and the next option line is
+    # tried. At a gain near 86 dB the OTA's input moves by about 1 uV over the sweep, close to
+    # the solver's resolution, and such a sweep can be refused with every line (design notes).
     for attempt, options in enumerate(SWEEP_OPTIONS):
         name = "gain_sweep" + (f"_retry{attempt}" if attempt else "")
         deck = gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm, options)

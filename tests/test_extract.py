@@ -339,7 +339,7 @@ def test_a_sweep_on_a_dead_operating_point_is_repeated(tmp_path, kit, monkeypatc
             raise extract.TimestepError("ngspice stopped with a timestep error")
         values = simulate(folder, name, deck, *arguments, **options)
         if name == "gain_sweep":
-            # the ota input held at one level whatever the sweep does, as an unbiased ota gives
+            # the ota input held at one level whatever the sweep does
             for half in ("up", "down"):
                 path = Path(folder) / f"gain_sweep_{half}.txt"
                 rows = path.read_text().splitlines()

@@ -25,32 +25,32 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit dcd9aca (24 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals), copied here as signoff wrote it. The later commits change documents only. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, whose spec check held all 25 rows and whose three planted faults were each caught (the layout fault is caught in the sense_core configuration). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the transistor ΔVBE of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 9454ff8 (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and in SIGNOFF FAIL for signoff/spot_sigma.toml. Its spec check held all 25 rows, and fault_circuit and fault_logic were caught (the layout fault in the sense_core configuration). Two items failed (design notes, whole-circuit simulation): mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, so the monitor code's σ and the separation goal have no figure, and fault_circuit_model was not caught, because the temperature bench refused the patched integrator's sampling run for its summing-node drift instead of giving a failing figure. The monitor sample is not mended. For the fault, a sampling run whose start drifts more than 3 mV is now run again with 20 more cycles (1553e80); that commit has not had a clean-clone run. The later commits also change the gain sweep's fallbacks only where the earlier code stopped (7d6aae3), and documents. signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim).
 
-The mismatch rows changed in the run of ded1646 against that of 7a9367f by more than the change of the drawn core explains: the core holds 8 dummy devices in place of 32, and the kit draws each device's mismatch with agauss in netlist order from the sample's seed, so each fixed-seed sample gives other numbers to the devices drawn after the removed ones, and the samples are other samples. The ΔVBE 3σ went from 0.409 to 0.374 % and the monitor code's σ over 8 samples from 0.0057 to 0.0027 FS (the 8 codes fall on 3 steps of the 64-cycle reading, 0.2426 to 0.2500 FS); the nominal rows held to their resolution (design review, W7). Against the run of ded1646, the offset left after the trim fell from 0.00121 to 9e-05 mV with v0 from the trend of the count, the temperature error at slow_cold moved from −0.6176 to −0.6097 °C, a change whose cause was not traced, and the figures of the logic flow follow the larger engine (doc/flow.rst).
+The circuits changed against the run of dcd9aca: the generator has a started output that holds the phases until it has started, the right-plate resistors sit on the plate side and are about 75 kΩ, and the mux's gates are 1.5 times wider. The started devices sit at the end of the generator, and the kit draws each device's mismatch in netlist order from the sample's seed, so every fixed-seed sample gives other numbers to the devices after them: the ΔVBE 3σ moved from 0.374 to 0.408 % and the offset from −6.19/+5.04 to −6.39/+5.23 mV with other samples. The temperature error moved from −0.61 to +0.30 °C to −0.60 to +0.18 °C with the sampled ΔVBE. This run shared the machine with `make temperature_mismatch` (three runs side by side) for its whole length, so its times are not comparable with the earlier runs: the whole of .ci/run took 6065 s against 4785 s for dcd9aca, and its whole-circuit runs took 7.6 to 10.2 s of wall time a cycle against 5.7 to 6.7 s (Simulation cost names the last run whose times compare).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 | 0.000612 | FS | slow_cold vin_fs=-0.5 | 1e-06 | 0.000612 | met on the schematic |
+| Mean of 192 output bits against the input at -0.5, 0 and +0.5 of full scale, after the corner's model trim (transistors, extracted core) | at most 0.021 | 0.000429 | FS | fast_hot vin_fs=0.5 | 7e-06 | 0.000429 | met on the schematic |
 | Model against transistors on the 192-bit mean at -0.5, 0 and +0.5 of full scale | at most 0.02 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Main function on transistors: raw mean of 192 bits against the input before any trim, within the trimmed limit plus the 15 mV offset allowance | at most 0.036 | 0 | FS | typical vin_fs=-0.5 | 0 | 0 | met on the schematic |
-| Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000221 | FS | typical | 0.000221 | 0.000221 | met on the schematic |
-| Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22517 | mW | typical | 0.22517 | 0.22517 | met on the schematic |
-| Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.1934 | mV | typical, 3sigma of 20 samples | -6.1934 | 5.0438 | met on the schematic |
-| Offset left after the ramp trim (model) | at most 0.3 | 9e-05 | mV | fast_hot | 4e-05 | 9e-05 | met on the schematic |
-| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27093 | % | fast_hot temp=125 | -0.14719 | 0.27093 | met on the schematic |
-| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.37424 | % | typical temp=125, 3sigma of 20 samples | -0.34071 | 0.37424 | met on the schematic |
-| OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 87.581 | dB | slow_cold | 87.581 | 89.19 | met on the schematic |
-| Differential loop phase margin in the integrating phase | at least 60 | 86.115 | deg | fast_hot | 86.115 | 87.661 | met on the schematic |
-| Common-mode feedback loop phase margin in the integrating phase | at least 60 | 88.232 | deg | fast_hot | 88.232 | 90.212 | met on the schematic |
-| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 21.892 | us | fast_hot | 3.7846 | 21.892 | met on the schematic |
-| Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.82686 | V | slow_cold | 0.63846 | 0.82686 | met on the schematic |
-| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.72966 | V | slow_cold | 0.63967 | 0.72966 | met on the schematic |
-| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 | -0.6097 | C | slow_cold | -0.6097 | 0.3044 | met on the schematic |
-| Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.6097 | C | slow_cold | -0.6097 | 0.3044 | met on the schematic (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.27941 | FS | slow_cold temp=27 | 0.27941 | 0.27941 | measured on the schematic (stretch) |
-| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.21691 | FS | fast_hot temp=27 | 0.21691 | 0.21691 | measured on the schematic (stretch) |
-| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0027353 | FS | typical, sigma of 8 samples | 0.0027353 | 0.0027353 | measured on the schematic (stretch) |
+| Main function on transistors in temperature mode: chopped reading of 256 bits, swap driven by the logic, against the core's own dVBE, no trim | at most 0.021 | 0.000712 | FS | typical | 0.000712 | 0.000712 | met on the schematic |
+| Power from both supplies in temperature mode at 1 MHz | at most 0.45 | 0.22355 | mW | typical | 0.22355 | 0.22355 | met on the schematic |
+| Modulator input offset before trim, mean plus and minus 3 sigma of mismatch (schematic) | at least -15, at most 15 | -6.3877 | mV | typical, 3sigma of 20 samples | -6.3877 | 5.2344 | met on the schematic |
+| Offset left after the ramp trim (model) | at most 0.3 | 0.00047 | mV | slow_cold | 0.00028 | 0.00047 | met on the schematic |
+| dVBE against (kT/q) ln 8, averaged over both BJT assignments, -40 to 125 C | at least -1, at most 1 | 0.27118 | % | fast_hot temp=125 | -0.14626 | 0.27118 | met on the schematic |
+| dVBE against (kT/q) ln 8, mean plus and minus 3 sigma of mismatch, -40 to 125 C | at least -1, at most 1 | 0.40761 | % | typical temp=125, 3sigma of 20 samples | -0.37464 | 0.40761 | met on the schematic |
+| OTA DC gain in the integrating phase, with its switched-capacitor load | at least 66 | 83.986 | dB | slow_cold | 83.986 | 86.149 | met on the schematic |
+| Differential loop phase margin in the integrating phase | at least 60 | 86.25 | deg | fast_hot | 86.25 | 87.538 | met on the schematic |
+| Common-mode feedback loop phase margin in the integrating phase | at least 60 | 88.296 | deg | fast_hot | 88.296 | 89.844 | met on the schematic |
+| PTAT generator start-up time after the supply ramp and after enable | at most 50 | 22.446 | us | fast_hot | 4.0131 | 22.446 | met on the schematic |
+| Highest collector-emitter voltage of any npn13G2, supply ramp, enable and every input | at most 1.2 | 0.826 | V | slow_cold | 0.63919 | 0.826 | met on the schematic |
+| Highest voltage on any sg13_lv device node, supply ramp, disabled and every input | at most 1.32 | 0.6935 | V | slow_cold | 0.62288 | 0.6935 | met on the schematic |
+| Temperature error after the 27 C trim, -40 to 125 C, chopped 16384-cycle conversions (model fed with transistor dVBE) | at least -2.5, at most 2.5 | -0.5958 | C | slow_cold | -0.5958 | 0.1821 | met on the schematic |
+| Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.5958 | C | slow_cold | -0.5958 | 0.1821 | met on the schematic (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.28309 | FS | slow_cold temp=27 | 0.28309 | 0.28309 | measured on the schematic (stretch) |
+| nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.21324 | FS | fast_hot temp=27 | 0.21324 | 0.21324 | measured on the schematic (stretch) |
+| nMOS monitor code, sigma of mismatch at 27 C | no limit |  | FS |  |  |  | not measured (stretch) |
 | Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 | 0.5708 |  | typical | 0.5708 | 0.5708 | met |
 | Trim on the reference model: gain error | at most 1 | 0.0091 | % | typical | 0.0091 | 0.0091 | met |
 | Trim on the reference model: leak error | at most 0.02 | 0.001407 |  | typical | 0.001407 | 0.001407 | met |
@@ -89,7 +89,7 @@ The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quan
 
 The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the dvbe bench's deck gives the DC ΔVBE of the extracted core and the generator in both swap states, and benches/dvbe_sampled.sp gives the ΔVBE that the two Cs hold where the right plates open: core, mux, clock generator and integrator for four cycles, biased with the generator's settled outputs that the dvbe run prints (a running generator in that deck stopped its operating point at some corners), each swap state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference. The bench prints both (dvbe_dc_mv and dvbe_mv) and their difference (sampled_dc_pct), and the model converts the sampled value. A sampling run that stops at its operating point, which the kit's PSP103 does at some corners and temperatures and not at others, is repeated with other option lines, and the bench prints how many stopped (sampled_retries). Block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. Every reading is divided by the same m and α is taken from the 27 °C reading so divided, so m cancels in the error: a trim gain of 1.0 and one of 0.5 give the same figure (tests/test_tempsense.py), and the temperature rows do not exercise the trim, which the trim rows judge. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
 
-`make temperature_mismatch` runs the same bench outside CI on 20 fixed-seed mismatch samples at typical (about 10 CPU-minutes a sample), each with its own 27 °C scale, and prints the mean and the mean ± 3σ of the error at −40, 0, 70 and 125 °C; at 27 °C each sample's error is zero by construction. MISMATCH_README
+`make temperature_mismatch` runs the same bench outside CI on 20 fixed-seed mismatch samples at typical (about 10 CPU-minutes a sample), each with its own 27 °C scale, and prints the mean and the mean ± 3σ of the error at −40, 0, 70 and 125 °C; at 27 °C each sample's error is zero by construction. The run of the circuits of 9454ff8 with the sweep fallbacks of 7d6aae3 (25 December 2026) gave figures for 19 of the 20 samples: sample 14 gave none, because the OTA gain sweep at 0 °C was refused (design notes, model, trim and temperature), so its rows are not measured and the datasheet has no section from it yet. Read from the 19 samples' logs, the errors lie between +0.072 and +0.325 °C at −40 °C, +0.015 and +0.118 °C at 0 °C, −0.121 and +0.021 °C at 70 °C, and −0.371 and +0.140 °C at 125 °C.
 ### Trim
 
 The tester drives two ramp pairs through the test input, each a rising ramp from −0.9 to +0.9 of full scale over 2^17 cycles and the falling ramp after it, and starts the second pair half a ramp step (6.87 µV) on from the first. The engine runs once per pair. Besides v1, v2, the extreme and the longest 011 run of each pass, it sums the count over two 64-cycle halves after v1 and over two that open where the returning count is back at 53, about 65 cycles before v2, and keeps the first and last cycle at the extreme. spotsigma/trim.py takes each pass's v0 where the line through the two end sums returns to the level that the start sums give for the cycle before v1, so v0 has no one-step grid, and averages the four passes. m comes from the extremes and p from the 011 ranges (equation 12, the root above 0.5), as in sections 3.2 and 3.3 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator, and y = x/m + v0.
@@ -260,7 +260,7 @@ fault_circuit_model is a slip that the OTA's own benches cannot see, since the O
 
 ## Open items
 
-Every part of the specification is built. signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over four clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
+Every part of the specification is built. The clean-clone run of 9454ff8 ended SIGNOFF FAIL on two items that are not on signoff/pending because they are faults of this state to be mended, not limits out of reach: a monitor mismatch sample that stops in the supply ramp, and fault_circuit_model, which the temperature bench refused instead of failing (Results). The temperature error over mismatch has figures for 19 of its 20 samples (Model, trim and temperature). signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over four clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
