@@ -491,7 +491,7 @@ Whole-circuit simulation
      - The stress bench runs the whole-circuit option set with trtol 1 (gear, reltol 1e-3, KLU, gmin 1e-10), which ran through at typical before the monitor was resized (lv_max_v 0.69 V, plate_max_v 1.46 V); the clean-clone run named in the README covers the committed circuit at every corner.
    * - In the clean-clone run of 9454ff8 the planted fault fault_circuit_model was not caught: the temperature bench gave no figure at any corner, because the sampling run of the patched integrator drifted −75.7 to −76.8 mV on its summing nodes at −40 °C and the bench refused it.
      - The fault joins the gate plates of the switched CMFB capacitors to the summing nodes in phase 2, so the summing nodes do not hold the common mode that the sampling deck's fitted start assumes; the refusal is an error of the bench, not a failed row.
-     - None yet. The refusal stays, since an unsettled start would give an untrusted ΔVBE. A run that drifts could be repeated with more settling cycles before the four sampled ones, which costs nothing where the start holds.
+     - A run whose start drifts more than 3 mV is run again with 20 more cycles before the four sampled ones, which costs nothing where the start holds; the refusal stays for a run that still drifts. On a copy with the fault applied, at typical, every temperature then ran and temperature_error read +21.88 °C at 125 °C, a missed row (``signoff sim`` of tempsense, 1553e80). That commit has had no clean-clone run.
    * - In the same run, mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, in the generator's first npn13G2 (xdut.xbias.xq1_0), so the monitor code's σ and the separation goal had no figure and the run ended SIGNOFF FAIL.
      - The NaN solution of the kit's PSP103 in the supply ramp (whole-circuit simulation, above). The started devices at the end of the generator give every later device of each fixed-seed sample other draws, and this sample's draws meet it.
      - None yet.
