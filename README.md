@@ -25,7 +25,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit 9454ff8 (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and in SIGNOFF FAIL for signoff/spot_sigma.toml. Its spec check held all 25 rows, and fault_circuit and fault_logic were caught (the layout fault in the sense_core configuration). Two items failed (design notes, whole-circuit simulation): mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, so the monitor code's σ and the separation goal have no figure, and fault_circuit_model was not caught, because the temperature bench refused the patched integrator's sampling run for its summing-node drift instead of giving a failing figure. The monitor sample is not mended. For the fault, a sampling run whose start drifts more than 3 mV is now run again with 20 more cycles (1553e80); that commit has not had a clean-clone run. The later commits also change the gain sweep's fallbacks only where the earlier code stopped (7d6aae3), and documents. signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 9454ff8 (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and in SIGNOFF FAIL for signoff/spot_sigma.toml. Its spec check held all 25 rows, and fault_circuit and fault_logic were caught (the layout fault in the sense_core configuration). Two items failed (design notes, whole-circuit simulation): mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, so the monitor code's σ and the separation goal have no figure, and fault_circuit_model was not caught, because the temperature bench refused the patched integrator's sampling run for its summing-node drift instead of giving a failing figure. The monitor sample is not mended. For the fault, a sampling run whose start drifts more than 3 mV is now run again with 20 more cycles (1553e80): on a copy with the fault applied, at typical, temperature_error then read +21.88 °C, a missed row, but that commit has not had a clean-clone run. The later commits also change the gain sweep's fallbacks only where the earlier code stopped (7d6aae3), and documents. signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
 
 The circuits changed against the run of dcd9aca: the generator has a started output that holds the phases until it has started, the right-plate resistors sit on the plate side and are about 75 kΩ, and the mux's gates are 1.5 times wider. The started devices sit at the end of the generator, and the kit draws each device's mismatch in netlist order from the sample's seed, so every fixed-seed sample gives other numbers to the devices after them: the ΔVBE 3σ moved from 0.374 to 0.408 % and the offset from −6.19/+5.04 to −6.39/+5.23 mV with other samples. The temperature error moved from −0.61 to +0.30 °C to −0.60 to +0.18 °C with the sampled ΔVBE. This run shared the machine with `make temperature_mismatch` (three runs side by side) for its whole length, so its times are not comparable with the earlier runs: the whole of .ci/run took 6065 s against 4785 s for dcd9aca, and its whole-circuit runs took 7.6 to 10.2 s of wall time a cycle against 5.7 to 6.7 s (Simulation cost names the last run whose times compare).
 
