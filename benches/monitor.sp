@@ -17,6 +17,8 @@ save v(en) v(xdut.mon_n)
 * thermal network stalls ngspice at zero current and an extracted core takes no selft
 altermod xdut.xcore.xqa:npn13g2_nx_vbic rth=0
 altermod xdut.xcore.xqb:npn13g2_nx_vbic rth=0
+* where the kit's PSP103 stops the run, the bench's command runs it again with a
+* maximum step of 19 ns, then 21 ns (spotsigma/spice.py)
 tran 5n 109u 0 20n
 meas tran mon_n_v find v(xdut.mon_n) at=100u
 echo "mon_n_v = $&mon_n_v"

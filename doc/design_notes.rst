@@ -494,7 +494,7 @@ Whole-circuit simulation
      - A run whose start drifts more than 3 mV is run again with 20 more cycles before the four sampled ones, which costs nothing where the start holds; the refusal stays for a run that still drifts. On a copy with the fault applied, at typical, every temperature then ran and temperature_error read +21.88 °C at 125 °C, a missed row (``signoff sim`` of tempsense, 1553e80). That commit has had no clean-clone run.
    * - In the same run, mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, in the generator's first npn13G2 (xdut.xbias.xq1_0), so the monitor code's σ and the separation goal had no figure and the run ended SIGNOFF FAIL.
      - The NaN solution of the kit's PSP103 in the supply ramp (whole-circuit simulation, above). The started devices at the end of the generator give every later device of each fixed-seed sample other draws, and this sample's draws meet it.
-     - None yet.
+     - The stop falls at one point of one time grid: the same deck run to 2 µs stopped at 0.86 µs with its 20 ns maximum step and ran through with 10, 19 and 25 ns. The monitor bench is now a command (spotsigma/monitor.py), and mean192 runs the same way: where a run stops, the deck is run again in a new ngspice process with a maximum step of 19 ns and then 21 ns (spotsigma/spice.py), and the bench prints how many runs stopped. A rerun inside the same deck does not serve, because the sequencer's co-simulation does not start a second time in one ngspice process: such a rerun of this sample ran through, but the sequencer came up with no ports and the logic never answered.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.
@@ -619,8 +619,8 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
      - The same NaN solution. The same sweep deck ran through with reltol 1e-3 in place of the header's 1e-4, and with the earlier 1/8 µm device.
      - The gain sweep is repeated with an added option line, reltol 1e-3 and then gmin 1e-12, where its operating point stops (tests/test_extract.py).
    * - In the runs of ``make temperature_mismatch`` one or two of the 20 samples gave no figure: the small-signal gain run stopped at node ib (sample 8 at −40 °C, sample 14 at 0 °C), and the gain sweep was refused as "not linear over its span".
-     - The sweep moves the OTA's held output difference over ±20 mV, and at about 86 dB the input difference moves by about 1 µV, near the solver's voltage resolution, so the input values come out nearly constant and the fit of output on input is refused. In sample 14 every option line gave the same refusal.
-     - Not mended. A sweep that gives no gain is now refused like one that stops and the next option line is tried, which ran sample 8 through in the second run; sample 14 still gives no figure, so the mismatch rows have no figure and the datasheet has no mismatch section. A sweep of the input difference, or a tighter vntol in the sweep, is the next step.
+     - The sweep moves the OTA's held output difference over ±20 mV, and at about 86 dB the input difference moves by about 1 µV, 0.104 µV a step. The held point opens each half of the sweep and is solved from scratch, and ngspice ends that search once a Newton step moves no node by more than reltol times its level, about 0.2 mV at reltol 1e-4. In sample 14 at 0 °C the held point's input lay about 0.06 µV off the line of the later points, which each start from their neighbour and lie on one line within 1e-4 of the span, so the fit of output on input was refused with every option line. The same deck with reltol 1e-6 and vntol 1e-11 put the held point on the line, and both halves read 85.66 dB.
+     - The fit leaves out the held point and takes the 20 later points (model/extract.py, tests/test_extract.py with the figures of that sample typed in). On the traces of that sample the gain reads 85.66 dB; on the fast_hot, −40 °C sweep of the clean-clone run of 9454ff8 it reads 85.19 dB. A tighter reltol in the sweep deck does not serve alone: that fast_hot sweep, whose operating point only reltol 1e-3 ran through, stopped with reltol 1e-6 and vntol 1e-11 as well.
    * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed |r/(2fs)|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
      - v0 = (v1 + v2)/2 from the first return of the count lies on a one-step grid, because v2 − v1 is odd, and the bits near v1 and v2 do not change for a fraction of a step, so the rising and falling rounding errors do not cancel. The trend of one ramp pair still rounds with the limit cycles for some offsets (up to 1.28).
      - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, the trim takes v0 where the trend at the end returns to the level before v1, and the tester runs a second ramp pair half a step on. trim_reference_v0 is the worst over ten phases and three starting states, 0.571 through the RTL engine (signoff sim of trim_reference at typical, model).

@@ -590,17 +590,24 @@ wrdata gain_sweep_down.txt input output
 
 
 def sweep_traces(folder):
-    """Both halves of the gain sweep as one trace, the held point once."""
+    """Both halves of the gain sweep as one trace, without the held point.
+
+    The held point opens each half and is solved from scratch, and ngspice stops its search
+    once a Newton step moves no node by more than reltol times its level, about 0.2 mV at
+    reltol 1e-4. That can leave the ota input some 0.1 uV off, a tenth of the microvolt that
+    it moves over the sweep at 86 dB. Each later point starts from its neighbour and settles
+    far closer (1e-4 of the span in the run that showed it), so the fit takes those only.
+    """
     up, down = (read_trace(Path(folder) / f"gain_sweep_{half}.txt", ["input", "output"], scale="v-sweep")
                 for half in ("up", "down"))
-    return {name: np.concatenate([down[name][:0:-1], up[name]]) for name in ("input", "output")}
+    return {name: np.concatenate([down[name][:0:-1], up[name][1:]]) for name in ("input", "output")}
 
 
 def gain_from_sweep(trace):
     """DC gain of the ota from the swept operating points, as the slope of output on input."""
     inputs, outputs = trace["input"], trace["output"]
-    if len(inputs) != SWEEP_POINTS:
-        raise SweepError(f"{len(inputs)} operating points in the gain sweep, expected {SWEEP_POINTS}")
+    if len(inputs) != SWEEP_POINTS - 1:
+        raise SweepError(f"{len(inputs)} operating points in the gain sweep, expected {SWEEP_POINTS - 1}")
     slope, intercept = np.polyfit(inputs, outputs, 1)
     residual = outputs - (slope * inputs + intercept)
     if not slope > 1:
@@ -780,9 +787,7 @@ def ota_gain(folder, header, netlist, temperature_c, expected, ib_ota, out_cm, s
         return gain["ota_gain"], gain["cp_ff"] * 1e-15, False
     except ConvergenceError:
         pass
-    # A sweep that gives no gain is refused like one that stops, and the next option line is
-    # tried. At a gain near 86 dB the OTA's input moves by about 1 uV over the sweep, close to
-    # the solver's resolution, and such a sweep can be refused with every line (design notes).
+    # A sweep that gives no gain is refused like one that stops, and the next option line is tried.
     for attempt, options in enumerate(SWEEP_OPTIONS):
         name = "gain_sweep" + (f"_retry{attempt}" if attempt else "")
         deck = gain_sweep_deck(header, netlist, temperature_c, ib_ota, out_cm, sum_cm, options)

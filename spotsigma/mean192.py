@@ -97,10 +97,11 @@ def main():
     params = corner.model_params(folder / "model", header, netlist)
     result = corner.ramp_trim(params, folder / "ramps")
 
-    deck = spice.compose("* spot-sigma mean of 192 bits", header, netlist,
-                         spice.bench_body(DECK))
-    spice.run(deck, folder, "mean192")
-    conversion = logic_log.parse((folder / "mean192.log").read_text(errors="replace"))
+    decks = [spice.compose("* spot-sigma mean of 192 bits", header, netlist, variant)
+             for variant in spice.max_step_variants(spice.bench_body(DECK))]
+    _, retries = spice.run_first(decks, folder, "mean192")
+    log = folder / f"{spice.run_name('mean192', retries)}.log"
+    conversion = logic_log.parse(log.read_text(errors="replace"))
     if conversion.mode != 0 or 2 * conversion.half != 192:
         raise Mean192Error(f"the logic ran mode {conversion.mode} over {2 * conversion.half} bits")
     time_ns, state = read_trace(folder / "integrator.txt")
@@ -112,6 +113,7 @@ def main():
     model_bits = all_bits[cycles]
     transistor_bits = np.concatenate([conversion.first_bits, conversion.second_bits])
 
+    print(f"mean192_retries = {retries}")
     print(f"model_p = {params.p:.7f}")
     print(f"trim_gain = {result.m:.6f}")
     print(f"trim_offset_mv = {1e3 * result.v0:.4f}")

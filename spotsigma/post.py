@@ -69,21 +69,13 @@ def function(folder):
     print(f"reading_error_fs = {abs(conversion.chopped - expected):.6f}")
 
 
-def monitor(folder):
-    conversion = read_conversion(folder, mode=2)
-    print(f"code = {conversion.triangular:.6f}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["function", "monitor"])
-    arguments = parser.parse_args(argv)
+    parser.add_argument("bench", choices=["function"])
+    parser.parse_args(argv)
     folder = run_folder()
     try:
-        if arguments.bench == "function":
-            function(folder)
-        else:
-            monitor(folder)
+        function(folder)
     except logic_log.LogError as error:
         raise SystemExit(str(error))
 

@@ -95,3 +95,41 @@ def run(deck_text, folder, name):
     if bad:
         raise SpiceError(f"{name}: {bad[0].strip()} (see {log})")
     return figures(text)
+
+
+def run_first(decks, folder, name):
+    """Figures of the first deck whose run ends, and how many runs stopped before it.
+
+    Each deck runs in a process of its own under name, name_retry1 and so on, since an
+    XSPICE co-simulation does not start a second time in one ngspice process.
+    """
+    errors = []
+    for attempt, deck in enumerate(decks):
+        try:
+            return run(deck, folder, run_name(name, attempt)), attempt
+        except SpiceError as error:
+            errors.append(str(error))
+    raise SpiceError(f"{name}: every run stopped: " + "; ".join(errors))
+
+
+def run_name(name, attempt):
+    return name + (f"_retry{attempt}" if attempt else "")
+
+
+# Maximum steps of a whole-circuit run, tried in turn where one stops. The kit's PSP103 has no
+# voltage limiting, so a Newton iterate that leaves the physical range turns the solve into NaN
+# and the run stops with 'timestep too small', at one point of one time grid (the supply ramp
+# of one mismatch sample); the same circuit on a grid 5 % finer or coarser runs through.
+MAX_STEPS = ("20n", "19n", "21n")
+
+
+def max_step_variants(body):
+    """The deck's body with its one tran line at each maximum step of MAX_STEPS."""
+    lines = [line for line in body.splitlines() if line.startswith("tran ")]
+    if len(lines) != 1:
+        raise SpiceError(f"expected one tran line, found {len(lines)}")
+    words = lines[0].split()
+    if len(words) != 5 or words[3] != "0" or words[4] != MAX_STEPS[0]:
+        raise SpiceError(f"the tran line {lines[0]!r} does not end in 0 {MAX_STEPS[0]}")
+    return [body.replace(lines[0], " ".join(words[:4] + [step])) for step in MAX_STEPS]
+

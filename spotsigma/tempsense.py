@@ -114,15 +114,11 @@ def run_sampled(deck_for, folder, temp_c, prefix="sampled"):
     temperature and not at the next, and another reltol or gmin takes another Newton path.
     """
     body = spice.bench_body(SAMPLED_DECK)
-    errors = []
-    for attempt, variant in enumerate(option_variants(body)):
-        name = f"{prefix}_{label(temp_c)}" + (f"_retry{attempt}" if attempt else "")
-        try:
-            return spice.run(deck_for(variant), folder, name), attempt
-        except spice.SpiceError as error:
-            errors.append(str(error))
-    raise TempsenseError(f"the sampling run at {temp_c:g} C stopped with every option set: "
-                         + "; ".join(errors))
+    decks = [deck_for(variant) for variant in option_variants(body)]
+    try:
+        return spice.run_first(decks, folder, f"{prefix}_{label(temp_c)}")
+    except spice.SpiceError as error:
+        raise TempsenseError(f"the sampling run at {temp_c:g} C stopped with every option set: {error}")
 
 
 def longer_settle(body, cycles=LONG_SETTLE_CYCLES):

@@ -246,13 +246,13 @@ def sweep_trace(tmp_path, inputs, outputs):
 
 
 def test_gain_from_sweep_known_answer(tmp_path):
-    inputs = np.linspace(-8e-4, 8e-4, extract.SWEEP_POINTS)
+    inputs = np.linspace(-8e-4, 8e-4, extract.SWEEP_POINTS - 1)
     assert extract.gain_from_sweep(sweep_trace(tmp_path, inputs, -3e-3 + 25 * inputs)) == pytest.approx(25)
 
 
 @pytest.mark.parametrize("change", ["count", "bend", "sign"])
 def test_gain_sweep_refusals(tmp_path, change):
-    inputs = np.linspace(-8e-4, 8e-4, extract.SWEEP_POINTS)
+    inputs = np.linspace(-8e-4, 8e-4, extract.SWEEP_POINTS - 1)
     outputs = 25 * inputs
     if change == "count":
         inputs, outputs = inputs[:-1], outputs[:-1]
@@ -262,6 +262,44 @@ def test_gain_sweep_refusals(tmp_path, change):
         outputs = -outputs
     with pytest.raises(ExtractionError):
         extract.gain_from_sweep(sweep_trace(tmp_path, inputs, outputs))
+
+
+def write_sweep_halves(folder, held_input, step_input, gain):
+    """Both halves as the sweep deck writes them: the held point, then ten steps of 2 mV each way."""
+    steps = np.arange(extract.SWEEP_POINTS // 2 + 1)
+    for half, sign in (("up", -1), ("down", 1)):
+        inputs = held_input + sign * step_input * steps
+        outputs = gain * (inputs - held_input)
+        (Path(folder) / f"gain_sweep_{half}.txt").write_text(" v-sweep input output\n" + "".join(
+            f" {2e-3 * k:.10e} {x:.10e} {y:.10e}\n" for k, x, y in zip(steps, inputs, outputs)))
+
+
+def shift_input(folder, half, row, shift):
+    path = Path(folder) / f"gain_sweep_{half}.txt"
+    rows = path.read_text().splitlines()
+    level, value, output = rows[row].split()
+    rows[row] = f" {level} {float(value) + shift:.10e} {output}"
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_sweep_fit_leaves_out_the_held_point(tmp_path):
+    # the figures of a mismatch sample at 0 C: the input 71.7 uV off, 0.104 uV a step, gain about 19200
+    write_sweep_halves(tmp_path, 71.7e-6, 0.1042e-6, 19200)
+    trace = extract.sweep_traces(tmp_path)
+    assert len(trace["input"]) == extract.SWEEP_POINTS - 1
+    assert extract.gain_from_sweep(trace) == pytest.approx(19200, rel=1e-6)
+    # the held point solved 0.06 uV off the line, as ngspice left it at reltol 1e-4
+    for half in ("up", "down"):
+        shift_input(tmp_path, half, 1, -0.06e-6)
+    assert extract.gain_from_sweep(extract.sweep_traces(tmp_path)) == pytest.approx(19200, rel=1e-6)
+
+
+@pytest.mark.parametrize("half", ["up", "down"])
+def test_sweep_fit_refuses_an_unsettled_later_point(tmp_path, half):
+    write_sweep_halves(tmp_path, 71.7e-6, 0.1042e-6, 19200)
+    shift_input(tmp_path, half, 2, -0.06e-6)
+    with pytest.raises(extract.SweepError, match="not linear"):
+        extract.gain_from_sweep(extract.sweep_traces(tmp_path))
 
 
 def test_gain_sweep_trace_needs_its_scale(tmp_path):

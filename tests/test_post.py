@@ -71,7 +71,7 @@ def test_sampled_mean_refuses_a_trace_that_ends_early():
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(SystemExit):
-        post.monitor(tmp_path)
+        post.function(tmp_path)
 
 
 def test_function_reads_the_settled_sample_not_the_kick(tmp_path, capsys):

@@ -40,3 +40,31 @@ def test_missing_program_fails(tmp_path):
 def test_deck_without_a_program_is_unchanged(tmp_path):
     deck = ".include /Some/Path/cells.spice\n.tran 1n 10u\n"
     assert spice.link_programs(deck, tmp_path) == deck
+
+
+@pytest.mark.parametrize("deck, stop", [("monitor.sp", "109u"), ("mean192.sp", "237u")])
+def test_whole_circuit_decks_run_at_each_maximum_step(deck, stop):
+    body = spice.bench_body(spice.ROOT / "benches" / deck)
+    variants = spice.max_step_variants(body)
+    assert len(variants) == len(spice.MAX_STEPS)
+    for step, variant in zip(spice.MAX_STEPS, variants):
+        assert f"\ntran 5n {stop} 0 {step}\n" in variant
+        assert variant.replace(f"tran 5n {stop} 0 {step}", "") == body.replace(f"tran 5n {stop} 0 20n", "")
+
+
+@pytest.mark.parametrize("body", ["* no run\n.end\n", "tran 5n 1u 0 20n\ntran 5n 2u 0 20n\n",
+                                  "tran 5n 1u 0 10n\n", "tran 5n 1u\n"])
+def test_a_deck_whose_tran_line_is_not_the_expected_one_fails(body):
+    with pytest.raises(spice.SpiceError, match="tran line"):
+        spice.max_step_variants(body)
+
+
+def test_a_first_run_that_ends_is_not_repeated(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, folder, name):
+        calls.append(name)
+        return {"deck": float(deck)}
+    monkeypatch.setattr(spice, "run", run)
+    assert spice.run_first(["1", "2"], tmp_path, "bench") == ({"deck": 1.0}, 0)
+    assert calls == ["bench"]
