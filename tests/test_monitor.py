@@ -1,6 +1,7 @@
 import pytest
 
 from spotsigma import logic_log, monitor, spice
+from tests import spice_fakes
 from tests.test_logic_log import log_text
 
 ONES = [1] * 8
@@ -32,18 +33,11 @@ def signoff_environment(monkeypatch, tmp_path):
 
 
 def fake_runs(monkeypatch, outcomes):
-    """spice.run replaced: each call takes the next outcome, an error text or the bits of a log."""
-    calls = []
-
-    def run(deck, folder, name):
-        calls.append((name, deck))
-        outcome = outcomes[len(calls) - 1]
-        if isinstance(outcome, str):
-            raise spice.SpiceError(outcome)
-        (folder / f"{name}.log").write_text(log_text(monitor.MODE, *outcome))
+    """A run that ends writes the log of the bits that its outcome names."""
+    def answer(folder, name, bits):
+        (folder / f"{name}.log").write_text(log_text(monitor.MODE, *bits))
         return {"mon_n_v": 0.52}
-    monkeypatch.setattr(spice, "run", run)
-    return calls
+    return spice_fakes.fake_runs(monkeypatch, outcomes, answer)
 
 
 def test_a_stopped_run_is_repeated_on_the_next_time_grid(monkeypatch, tmp_path, capsys):

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from spotsigma import law, spice, tempsense
+from tests.spice_fakes import fake_runs
 
 CASE = Path(__file__).parent / "cases" / "sampled_dvbe_typical_27.log"
 # dvbe bench of the same run
@@ -162,20 +163,6 @@ def test_the_sampling_deck_holds_its_option_line_once():
 def test_a_deck_without_its_option_line_fails():
     with pytest.raises(tempsense.TempsenseError, match="option line"):
         tempsense.option_variants("* no options\n.end\n")
-
-
-def fake_runs(monkeypatch, outcomes):
-    """spice.run replaced: each call takes the next outcome, a figure dict or an error text."""
-    calls = []
-
-    def run(deck, folder, name):
-        calls.append((name, deck))
-        outcome = outcomes[len(calls) - 1]
-        if isinstance(outcome, str):
-            raise spice.SpiceError(outcome)
-        return outcome
-    monkeypatch.setattr(spice, "run", run)
-    return calls
 
 
 def test_a_stopped_run_is_repeated_with_the_next_option_set(monkeypatch, tmp_path):
