@@ -620,7 +620,7 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
      - The gain sweep is repeated with an added option line, reltol 1e-3 and then gmin 1e-12, where its operating point stops (tests/test_extract.py).
    * - In the runs of ``make temperature_mismatch`` one or two of the 20 samples gave no figure: the small-signal gain run stopped at node ib (sample 8 at −40 °C, sample 14 at 0 °C), and the gain sweep was refused as "not linear over its span".
      - The sweep moves the OTA's held output difference over ±20 mV, and at about 86 dB the input difference moves by about 1 µV, 0.104 µV a step. The held point opens each half of the sweep and is solved from scratch, and ngspice ends that search once a Newton step moves no node by more than reltol times its level, about 0.2 mV at reltol 1e-4. In sample 14 at 0 °C the held point's input lay about 0.06 µV off the line of the later points, which each start from their neighbour and lie on one line within 1e-4 of the span, so the fit of output on input was refused with every option line. The same deck with reltol 1e-6 and vntol 1e-11 put the held point on the line, and both halves read 85.66 dB.
-     - The fit leaves out the held point and takes the 20 later points (model/extract.py, tests/test_extract.py with the figures of that sample typed in). On the traces of that sample the gain reads 85.66 dB; on the fast_hot, −40 °C sweep of the clean-clone run of 9454ff8 it reads 85.19 dB. A tighter reltol in the sweep deck does not serve alone: that fast_hot sweep, whose operating point only reltol 1e-3 ran through, stopped with reltol 1e-6 and vntol 1e-11 as well.
+     - The fit leaves out the held point and takes the 20 later points (model/extract.py, tests/test_extract.py with the figures of that sample typed in). On the traces of that sample the gain reads 85.66 dB; on the fast_hot, −40 °C sweep of the clean-clone run of 9454ff8 it reads 85.19 dB. ``make temperature_mismatch`` on 33c22d0 then gave figures for all 20 samples (README). A tighter reltol in the sweep deck does not serve alone: that fast_hot sweep, whose operating point only reltol 1e-3 ran through, stopped with reltol 1e-6 and vntol 1e-11 as well.
    * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed |r/(2fs)|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
      - v0 = (v1 + v2)/2 from the first return of the count lies on a one-step grid, because v2 − v1 is odd, and the bits near v1 and v2 do not change for a fraction of a step, so the rising and falling rounding errors do not cancel. The trend of one ramp pair still rounds with the limit cycles for some offsets (up to 1.28).
      - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, the trim takes v0 where the trend at the end returns to the level before v1, and the tester runs a second ramp pair half a step on. trim_reference_v0 is the worst over ten phases and three starting states, 0.571 through the RTL engine (signoff sim of trim_reference at typical, model).

@@ -221,7 +221,7 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
    * - W9
      - temperature_error runs nominal devices only, and the trim's gain m cancels in the error, so the row does not exercise the trim.
      - moderate
-     - ``make temperature_mismatch`` runs the temperature bench on 20 fixed-seed mismatch samples at typical, each with its own 27 °C scale, and prints the mean and the mean ± 3σ at −40, 0, 70 and 125 °C (27 °C is zero by construction). Not complete: in its run one sample gave no figure (the OTA gain sweep at 0 °C, design notes), so the rows have no figure yet; the 19 other samples lie within −0.371 and +0.325 °C. The README says that m cancels in the error.
+     - ``make temperature_mismatch`` runs the temperature bench on 20 fixed-seed mismatch samples at typical, each with its own 27 °C scale, and prints the mean and the mean ± 3σ at −40, 0, 70 and 125 °C (27 °C is zero by construction). Its run of 33c22d0 gave all 20 samples: mean ± 3σ within −0.572 and +0.395 °C, the worst −0.57 °C at 125 °C (README). An earlier run lost one sample to the OTA gain sweep at 0 °C, whose fit now leaves out the held point (design notes). The README says that m cancels in the error.
      - benches/temperature_mismatch.toml (outside CI, about 10 CPU-minutes a sample) and the datasheet's section from that run.
    * - W10
      - The Cs plate overshoot (1.47 to 1.49 V) comes from the right plate sharing charge with slowp when p1r closes while p1 is still high, not from switch charge.

@@ -119,7 +119,8 @@ def run_name(name, attempt):
 # Maximum steps of a whole-circuit run, tried in turn where one stops. The kit's PSP103 has no
 # voltage limiting, so a Newton iterate that leaves the physical range turns the solve into NaN
 # and the run stops with 'timestep too small', at one point of one time grid (the supply ramp
-# of one mismatch sample); the same circuit on a grid 5 % finer or coarser runs through.
+# of one mismatch sample). That deck ran through on grids of 10, 19 and 25 ns, so a run that
+# stops is run again about 5 % finer and then 5 % coarser.
 MAX_STEPS = ("20n", "19n", "21n")
 
 
@@ -132,4 +133,3 @@ def max_step_variants(body):
     if len(words) != 5 or words[3] != "0" or words[4] != MAX_STEPS[0]:
         raise SpiceError(f"the tran line {lines[0]!r} does not end in 0 {MAX_STEPS[0]}")
     return [body.replace(lines[0], " ".join(words[:4] + [step])) for step in MAX_STEPS]
-
