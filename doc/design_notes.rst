@@ -491,10 +491,10 @@ Whole-circuit simulation
      - The stress bench runs the whole-circuit option set with trtol 1 (gear, reltol 1e-3, KLU, gmin 1e-10), which ran through at typical before the monitor was resized (lv_max_v 0.69 V, plate_max_v 1.46 V); the clean-clone run named in the README covers the committed circuit at every corner.
    * - In the clean-clone run of 9454ff8 the planted fault fault_circuit_model was not caught: the temperature bench gave no figure at any corner, because the sampling run of the patched integrator drifted −75.7 to −76.8 mV on its summing nodes at −40 °C and the bench refused it.
      - The fault joins the gate plates of the switched CMFB capacitors to the summing nodes in phase 2, so the summing nodes do not hold the common mode that the sampling deck's fitted start assumes; the refusal is an error of the bench, not a failed row.
-     - A run whose start drifts more than 3 mV is run again with 20 more cycles before the four sampled ones, which costs nothing where the start holds; the refusal stays for a run that still drifts. On a copy with the fault applied, at typical, every temperature then ran and temperature_error read +21.88 °C at 125 °C, a missed row (``signoff sim`` of tempsense, 1553e80). That commit has had no clean-clone run.
+     - A run whose start drifts more than 3 mV is run again with 20 more cycles before the four sampled ones, which costs nothing where the start holds; the refusal stays for a run that still drifts. On a copy with the fault applied, at typical, every temperature then ran and temperature_error read +21.88 °C at 125 °C, a missed row (``signoff sim`` of tempsense, 1553e80). In the clean-clone run of 1d539ea the fault was caught with temperature_error +21.88 °C; the bench under the fault took 20 to 30 minutes a corner against 10 without it, since every temperature runs the sampling deck twice.
    * - In the same run, mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, in the generator's first npn13G2 (xdut.xbias.xq1_0), so the monitor code's σ and the separation goal had no figure and the run ended SIGNOFF FAIL.
      - The NaN solution of the kit's PSP103 in the supply ramp (whole-circuit simulation, above). The started devices at the end of the generator give every later device of each fixed-seed sample other draws, and this sample's draws meet it.
-     - The stop falls at one point of one time grid: the same deck run to 2 µs stopped at 0.86 µs with its 20 ns maximum step and ran through with 10, 19 and 25 ns. The monitor bench is now a command (spotsigma/monitor.py), and mean192 runs the same way: where a run stops, the deck is run again in a new ngspice process with a maximum step of 19 ns and then 21 ns (spotsigma/spice.py), and the bench prints how many runs stopped. The function bench stays a deck that signoff runs, at its three corners with nominal devices, where it runs through. A rerun inside the same deck does not serve, because the sequencer's co-simulation does not start a second time in one ngspice process: such a rerun of this sample ran through, but the sequencer came up with no ports and the logic never answered.
+     - The stop falls at one point of one time grid: the same deck run to 2 µs stopped at 0.86 µs with its 20 ns maximum step and ran through with 10, 19 and 25 ns. The monitor bench is now a command (spotsigma/monitor.py), and mean192 runs the same way: where a run stops, the deck is run again in a new ngspice process with a maximum step of 19 ns and then 21 ns (spotsigma/spice.py), and the bench prints how many runs stopped. The function bench stays a deck that signoff runs, at its three corners with nominal devices, where it runs through. A rerun inside the same deck does not serve, because the sequencer's co-simulation does not start a second time in one ngspice process: such a rerun of this sample ran through, but the sequencer came up with no ports and the logic never answered. In the clean-clone run of 1d539ea sample 8 stopped once and ran through at 19 ns (code 0.250 FS), no other monitor or mean192 run stopped, and the monitor code's σ over the 8 samples is 0.00337 FS.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.

@@ -314,7 +314,7 @@ Cases not run yet
 - Mismatch runs at typical only: the offset (20 samples), the ΔVBE rows (20), the monitor code (8) and the temperature error over mismatch (20, outside CI). None runs at slow_cold or fast_hot.
 - The stress bench ramps both supplies together. avdd coming up 10 µs before dvdd starts at every corner in the whole macro (``make powerup``, V5), a run on the circuits before the started output and the plate-side resistors; it has not been repeated since.
 - The select-change run (``make select_change``) is also from before those changes.
-- The commits after 9454ff8 (the gain sweep's fallbacks and the longer settle of a drifting sampling run) have had no clean-clone run; the longer settle ran on a copy with fault_circuit_model applied, at typical only.
+- The rerun of a stopped whole-circuit deck on another time grid has run once in a clean clone (1d539ea, monitor sample 8 at typical); mean192 has the same rerun, and none of its runs has stopped yet. The function bench, a deck that signoff runs, has no rerun.
 
 Review of the trend estimator
 -----------------------------

@@ -25,9 +25,11 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit 9454ff8 (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and in SIGNOFF FAIL for signoff/spot_sigma.toml. Its spec check held all 25 rows, and fault_circuit and fault_logic were caught (the layout fault in the sense_core configuration). Two items failed (design notes, whole-circuit simulation): mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, so the monitor code's σ and the separation goal have no figure, and fault_circuit_model was not caught, because the temperature bench refused the patched integrator's sampling run for its summing-node drift instead of giving a failing figure. The monitor sample is not mended. For the fault, a sampling run whose start drifts more than 3 mV is now run again with 20 more cycles (1553e80): on a copy with the fault applied, at typical, temperature_error then read +21.88 °C, a missed row, but that commit has not had a clean-clone run. The later commits also change the gain sweep's fallbacks only where the earlier code stopped (7d6aae3), and documents. signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 1d539ea (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals, alone on the machine), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, and .ci/run exited 0. Its spec check held all 25 rows, and all four planted faults were caught: fault_circuit, fault_circuit_model (temperature_error +21.88 °C) and fault_logic in spot_sigma, the layout fault in sense_core. The later commits change tests, documents and a comment only. signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
 
-The circuits changed against the run of dcd9aca: the generator has a started output that holds the phases until it has started, the right-plate resistors sit on the plate side and are about 75 kΩ, and the mux's gates are 1.5 times wider. The started devices sit at the end of the generator, and the kit draws each device's mismatch in netlist order from the sample's seed, so every fixed-seed sample gives other numbers to the devices after them: the ΔVBE 3σ moved from 0.374 to 0.408 % and the offset from −6.19/+5.04 to −6.39/+5.23 mV with other samples. The temperature error moved from −0.61 to +0.30 °C to −0.60 to +0.18 °C with the sampled ΔVBE. This run shared the machine with `make temperature_mismatch` (three runs side by side) for its whole length, so its times are not comparable with the earlier runs: the whole of .ci/run took 6065 s against 4785 s for dcd9aca, and its whole-circuit runs took 7.6 to 10.2 s of wall time a cycle against 5.7 to 6.7 s (Simulation cost names the last run whose times compare).
+Every figure of the table equals the one of the run of 9454ff8, whose circuits are the same; that run had no figure for the monitor code's σ, because mismatch sample 8 stopped with "timestep too small" 0.86 µs into the supply ramp. The monitor and mean192 benches now run a stopped deck again on a slightly other time grid (design notes, whole-circuit simulation): in this run sample 8 stopped once and ran through with a 19 ns maximum step, and no other whole-circuit run stopped. The monitor code's σ over the 8 samples is 0.00337 FS, so the slow and fast corners' codes lie |0.28309 − 0.21324| / (3 × 0.00337) = 6.9 times the 3σ apart. The whole of .ci/run took 8021 s: the tests 409 s, the spec check of spot_sigma 4596 s and its planted faults 2995 s, against 4785, 3929 and 597 s in the run of dcd9aca (Simulation cost).
+
+The circuits changed against the run of dcd9aca: the generator has a started output that holds the phases until it has started, the right-plate resistors sit on the plate side and are about 75 kΩ, and the mux's gates are 1.5 times wider. The started devices sit at the end of the generator, and the kit draws each device's mismatch in netlist order from the sample's seed, so every fixed-seed sample gives other numbers to the devices after them: the ΔVBE 3σ moved from 0.374 to 0.408 % and the offset from −6.19/+5.04 to −6.39/+5.23 mV with other samples. The temperature error moved from −0.61 to +0.30 °C to −0.60 to +0.18 °C with the sampled ΔVBE.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +52,7 @@ The circuits changed against the run of dcd9aca: the generator has a started out
 | Temperature error after the 27 C trim, stretch | at least -1, at most 1 | -0.5958 | C | slow_cold | -0.5958 | 0.1821 | met on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the slow corner, 27 C | no limit | 0.28309 | FS | slow_cold temp=27 | 0.28309 | 0.28309 | measured on the schematic (stretch) |
 | nMOS monitor code (triangular-window reading of the transistor chain) at the fast corner, 27 C | no limit | 0.21324 | FS | fast_hot temp=27 | 0.21324 | 0.21324 | measured on the schematic (stretch) |
-| nMOS monitor code, sigma of mismatch at 27 C | no limit |  | FS |  |  |  | not measured (stretch) |
+| nMOS monitor code, sigma of mismatch at 27 C | no limit | 0.0033681 | FS | typical, sigma of 8 samples | 0.0033681 | 0.0033681 | measured on the schematic (stretch) |
 | Trim on the reference model (0.9, 0.99, 0.01, 1.01, -0.97): v0 error over \|r/(2fs)\| | at most 1 | 0.5708 |  | typical | 0.5708 | 0.5708 | met |
 | Trim on the reference model: gain error | at most 1 | 0.0091 | % | typical | 0.0091 | 0.0091 | met |
 | Trim on the reference model: leak error | at most 0.02 | 0.001407 |  | typical | 0.001407 | 0.001407 | met |
@@ -233,26 +235,28 @@ The project needs these tools on the machine, where the `chip` image has them: `
 
 ## Simulation cost
 
-Wall time of each run in the clean-clone run named under Results, from its first file to its last, with up to eight runs side by side on 8 cores (read from the run folders' file times). Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The whole of .ci/run took 4785 s (80 minutes), of which the tests took 4 minutes (the cocotb run of the engine most of it), the spec check of spot_sigma 3929 s (65 minutes) and its planted faults 597 s. The command benches (mean192, tempsense, trim, trim_reference) include their block runs and model runs. The last column is the whole-circuit transistor run alone (its deck to its log) over its length in 1 µs clock cycles (mean192 237, function 301, monitor 109, stress 119), from the least to the greatest over the bench's runs.
+Wall time of each run in the clean-clone run named under Results (1d539ea), from its first file to its last, with up to eight runs side by side on 8 cores and nothing else on the machine (read from the run folders' file times). Each ngspice run uses one thread, so the time is close to its CPU time; the flow uses two. The whole of .ci/run took 8021 s (134 minutes), of which the tests took 7 minutes (the cocotb run of the engine most of it), the spec check of spot_sigma 4596 s (77 minutes) and its planted faults 2995 s (50 minutes). The command benches (mean192, monitor, tempsense, trim, trim_reference) include their block runs and model runs; a stopped whole-circuit deck's rerun is in its bench's time (one, monitor sample 8, which stopped at 0.86 µs). The last column is the whole-circuit transistor run alone (its deck to its log) over its length in 1 µs clock cycles (mean192 237, function 301, monitor 109, stress 119), from the least to the greatest over the bench's runs.
 
 | Bench | Runs | Longest run (min) | Sum (min) | CPU s a cycle |
 |---|---|---|---|---|
-| mean192 | 9 | 27.7 | 239.8 | 6.1 to 6.7 |
-| monitor | 10 | 11.7 | 111.3 | 5.9 to 6.4 |
-| stress | 3 | 12.1 | 34.7 | 5.7 to 6.1 |
-| function | 1 | 33.8 | 33.8 | 6.7 |
-| offset | 20 | 1.3 | 22.1 | |
-| tempsense | 3 | 6.5 | 18.8 | |
-| flow | 1 | 10.6 | 10.6 | |
-| trim | 3 | 1.4 | 4.2 | |
-| dvbe | 69 | 0.1 | 3.4 | |
-| logic | 1 | 0.9 | 0.9 | |
-| trim_reference | 1 | 0.9 | 0.9 | |
+| mean192 | 9 | 33.8 | 284.7 | 7.0 to 8.2 |
+| monitor | 10 | 14.2 | 136.2 | 7.2 to 7.8 |
+| function | 1 | 37.4 | 37.4 | 7.4 |
+| stress | 3 | 11.6 | 34.4 | 5.7 to 5.9 |
+| tempsense | 3 | 10.6 | 29.3 | |
+| offset | 20 | 1.6 | 26.2 | |
+| flow | 1 | 12.7 | 12.7 | |
+| trim | 3 | 1.4 | 4.0 | |
+| dvbe | 69 | 0.1 | 3.6 | |
+| trim_reference | 1 | 1.3 | 1.3 | |
+| logic | 1 | 1.2 | 1.2 | |
 | startup | 3 | 0.2 | 0.5 | |
-| ota | 3 | 0.0 | 0.1 | |
+| ota | 3 | 0.1 | 0.2 | |
 | logic_reset | 1 | 0.0 | 0.0 | |
 
-The runs add up to 481 minutes, so on 8 cores the spec check cannot end before 60 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 5.7 to 6.7 s of CPU time, and it is not met (signoff/pending). Over the clean-clone runs of the same whole-circuit decks the spec check took 58 minutes (ded1646, 442 minutes of runs, 4.5 to 6.4 s a cycle), 65 (dcd9aca), 69 (e7a0744) and 83 (2acb1a0, 636 minutes of runs, 8.3 to 10.1 s a cycle), and their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found. The run of 7a9367f took 4684 s. Two changes stand between it and the later runs: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 in that of ded1646). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
+The runs add up to 572 minutes, against 481 in the run of dcd9aca: the temperature bench grew from 18.8 to 29.3 minutes with the sampling decks that give the sampled ΔVBE, and the other benches, whose decks are the same but for the circuit changes named under Results, took from 5 % less to 22 % more (trim −5 %, stress −1 %, function +11 %, mean192 +19 %, offset +19 %, monitor +22 %). This machine's times vary by about 20 % from run to run (below), so these runs alone do not show whether the circuits cost more. Side by side on the otherwise idle machine, the function deck cut to 40 µs at typical (extracted core, each run through `signoff sim` from a worktree of its commit) took 255 s of wall time with the circuits of dcd9aca and 235 s with those of 1d539ea, so the circuit changes did not make a cycle dearer. The planted faults took 2995 s against 597 s: under fault_circuit_model every sampling run drifts, so each temperature runs the sampling deck again with 20 more cycles, and the bench takes 20 to 30 minutes a corner, of which signoff ran two corners side by side and the third after the first ended.
+
+In the run of dcd9aca the runs added up to 481 minutes, so on 8 cores the spec check could not end before 60 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 5.7 to 6.7 s of CPU time, and it is not met (signoff/pending). Over the clean-clone runs of the same whole-circuit decks the spec check took 58 minutes (ded1646, 442 minutes of runs, 4.5 to 6.4 s a cycle), 65 (dcd9aca), 69 (e7a0744) and 83 (2acb1a0, 636 minutes of runs, 8.3 to 10.1 s a cycle), and their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found. The run of 7a9367f took 4684 s. Two changes stand between it and the later runs: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 in that of ded1646). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
 
 ## Planted faults
 
@@ -269,7 +273,7 @@ fault_circuit_model is a slip that the OTA's own benches cannot see, since the O
 
 ## Open items
 
-Every part of the specification is built. The clean-clone run of 9454ff8 ended SIGNOFF FAIL on two items that are not on signoff/pending because they are faults of this state to be mended, not limits out of reach: a monitor mismatch sample that stops in the supply ramp, and fault_circuit_model, which the temperature bench refused instead of failing (Results). The temperature error over mismatch has figures for 19 of its 20 samples (Model, trim and temperature). signoff/pending lists two open items. The spec check takes 58 to 83 minutes on 8 cores over four clean-clone runs of the same decks, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts). The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
+Every part of the specification is built, and the clean-clone run of 1d539ea ended SIGNOFF PASS for both configurations (Results). The temperature error over mismatch has figures for all 20 samples (Model, trim and temperature). signoff/pending lists two open items. The spec check took 58 to 83 minutes on 8 cores over five clean-clone runs, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts); with the planted faults, whose temperature bench under fault_circuit_model takes 50 minutes, the whole of .ci/run took 134 minutes in the run of 1d539ea against 80 in that of dcd9aca. The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
