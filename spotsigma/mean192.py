@@ -97,11 +97,9 @@ def main():
     params = corner.model_params(folder / "model", header, netlist)
     result = corner.ramp_trim(params, folder / "ramps")
 
-    decks = [spice.compose("* spot-sigma mean of 192 bits", header, netlist, variant)
-             for variant in spice.max_step_variants(spice.bench_body(DECK))]
-    _, retries = spice.run_first(decks, folder, "mean192")
-    log = folder / f"{spice.run_name('mean192', retries)}.log"
-    conversion = logic_log.parse(log.read_text(errors="replace"))
+    _, log_text, retries = spice.run_stepped("* spot-sigma mean of 192 bits", header, netlist, DECK,
+                                             folder, "mean192")
+    conversion = logic_log.parse(log_text)
     if conversion.mode != 0 or 2 * conversion.half != 192:
         raise Mean192Error(f"the logic ran mode {conversion.mode} over {2 * conversion.half} bits")
     time_ns, state = read_trace(folder / "integrator.txt")

@@ -26,14 +26,11 @@ def code(log_text):
 
 def main():
     header, netlist, folder = spice.signoff_files()
-    body = spice.bench_body(DECK)
-    decks = [spice.compose("* spot-sigma nMOS monitor code", header, netlist, variant)
-             for variant in spice.max_step_variants(body)]
-    values, retries = spice.run_first(decks, folder, "monitor")
-    log = folder / f"{spice.run_name('monitor', retries)}.log"
-    print(f"code = {code(log.read_text(errors='replace')):.6f}")
+    values, log_text, retries = spice.run_stepped("* spot-sigma nMOS monitor code", header, netlist, DECK,
+                                                  folder, "monitor")
+    print(f"code = {code(log_text):.6f}")
     if "mon_n_v" not in values:
-        raise MonitorError(f"no mon_n_v in {log}")
+        raise MonitorError(f"no mon_n_v in the log of {spice.run_name('monitor', retries)}")
     print(f"mon_n_v = {values['mon_n_v']:.6f}")
     print(f"monitor_retries = {retries}")
 

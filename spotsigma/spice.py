@@ -133,3 +133,14 @@ def max_step_variants(body):
     if len(words) != 5 or words[3] != "0" or words[4] != MAX_STEPS[0]:
         raise SpiceError(f"the tran line {lines[0]!r} does not end in 0 {MAX_STEPS[0]}")
     return [body.replace(lines[0], " ".join(words[:4] + [step])) for step in MAX_STEPS]
+
+
+def run_stepped(title, header, netlist, deck, folder, name):
+    """A whole-circuit deck of benches/ run at each maximum step in turn until one run ends.
+
+    Returns the figures and the log text of that run, and how many runs stopped before it.
+    """
+    decks = [compose(title, header, netlist, variant) for variant in max_step_variants(bench_body(deck))]
+    values, retries = run_first(decks, folder, name)
+    log = Path(folder) / f"{run_name(name, retries)}.log"
+    return values, log.read_text(errors="replace"), retries
