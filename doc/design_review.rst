@@ -238,6 +238,11 @@ The project with the drawn core, the model, the trim, the engine and the flow wa
      - minor
      - The startup bench copies the generator's PTAT resistor under (kT/q)·ln 8 and takes the time at which the unit current stays within 10 % of that expected value, beside the time to within 5 % of its own final value; a current that ends outside the band counts as not started. The settled current lies +0.8 % (slow_cold), +3.3 % (typical) and +5.7 % (fast_hot) above the ideal expectation, the kit's npn13G2 excess over (kT/q)·ln 8. The ota bench biases the OTA from the generator (1.43, 2.05 and 3.03 µA at the three corners) with vcmi from its ib_int node.
      - ptat_startup (the larger of both times) and the three OTA rows at every corner; the crossing table.
+   * - W13
+     - Pin tables gave bit valid 10 ns after clk rises; ΔVBE rows named no swap state.
+     - moderate
+     - bit: stable from clk falling until after the next rise. ΔVBE rows: the average of both swap states.
+     - No run; documents only.
 
 W7: before and after at typical
 -------------------------------

@@ -22,5 +22,5 @@ set_input_delay -clock clk -min 0 [all_inputs -no_clocks]
 set_output_delay -clock clk -max $outside_max [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
-# the comparator decision is valid 10 ns after the rising edge of clk
+# bit_in is the comparator decision, which the logic samples on the next rising edge of clk
 set_input_delay -clock clk -max 10 [get_ports bit_in]

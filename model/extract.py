@@ -18,8 +18,8 @@ INTEGRATOR = ROOT / "cells" / "integrator.spice"
 # to the cycle that rising clk edge i starts: u(i) is the output that phase 2 of that cycle
 # leaves, held through phase 1 of the next cycle and read here 400 ns after edge i + 1, and
 # x(i - 1) is the input that Cs samples at the end of phase 1 of cycle i. The comparator
-# decides on u(i) just after edge i + 1, so the macro's bit that is valid 10 ns after edge
-# i + 1 is the model's bit_out after that edge.
+# decides on u(i) after edge i + 1, so the macro's bit that is stable from the falling edge of
+# clk after edge i + 1 until after edge i + 2 is the model's bit_out after edge i + 1.
 CYCLE_S = 1e-6
 FIRST_EDGE_S = 4e-6
 ENABLE_S = 3e-6

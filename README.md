@@ -64,6 +64,8 @@ The circuits changed against the run of dcd9aca: the generator has a started out
 | Routing, DRC and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Sensing core area, reported | no limit | 33958 | um2 | the bounding box of sense_core | 33958 | 33958 | measured (stretch) |
 
+The ΔVBE rows hold for the average of the two swap states, which temperature mode takes. A reading in one swap state alone keeps the saturation-current mismatch of the two npn13G2 and is not specified.
+
 ### What the whole-circuit rows resolve
 
 function_corners holds the plain mean of 192 bits at −0.5, 0 and +0.5 of full scale against the input, before any trim. The plain mean moves in steps of 2/192 = 0.0104 FS, and at these three inputs the modulator settles into idle patterns of period 2 and 4 that divide 192, so an offset of a few millivolts or a gain error near 1 % can leave the figure at 0. The bench therefore also prints count_step_fs and triangular_error_fs, the triangular-window reading of the same 192 bits. In one mean192 run at typical with 5 mV added to tin_p (vin_fs = 0, schematic core, gear integration), the plain mean moved by one count to 0.0104 FS and the triangular reading to 0.0085 FS, against 0 for both without the added 5 mV. At +0.5 FS both read exactly 0.5.
@@ -231,7 +233,7 @@ The project needs these tools on the machine, where the `chip` image has them: `
 | en | dvdd | in | low puts every block at zero current and stops the phases |
 | sel1, sel0 | dvdd | in | 0 test input, 1 ΔVBE, 2 nMOS monitor, 3 pMOS monitor |
 | swap | dvdd | in | high gives npn13G2 B the 8 units |
-| bit | dvdd | out | decision on the integrator state, valid 10 ns after the rising edge of clk |
+| bit | dvdd | out | decision on the integrator state, stable from the falling edge of clk until after the next rising edge |
 
 ## Simulation cost
 
