@@ -38,7 +38,7 @@ doc/sense_core_layout.png: $(GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 test: deps rtl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
 
 signoff: deps rtl layout
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done

@@ -107,14 +107,18 @@ def option_variants(body):
     return [body] + [body.replace(SAMPLED_OPTIONS, line) for line in FALLBACK_OPTIONS]
 
 
-def run_sampled(deck_for, folder, temp_c, prefix="sampled"):
+def run_sampled(deck_for, folder, temp_c, prefix="sampled", first=0):
     """Figures of the first option set whose run ends, and how many runs stopped before it.
 
     The kit's PSP103 can turn the operating point of this deck into NaN at one corner and
     temperature and not at the next, and another reltol or gmin takes another Newton path.
+    The option sets are tried from the one numbered first, then the rest in their order.
     """
     body = spice.bench_body(SAMPLED_DECK)
-    decks = [deck_for(variant) for variant in option_variants(body)]
+    variants = option_variants(body)
+    if not 0 <= first < len(variants):
+        raise TempsenseError(f"there is no option set {first} of the sampling deck")
+    decks = [deck_for(variant) for variant in variants[first:] + variants[:first]]
     try:
         return spice.run_first(decks, folder, f"{prefix}_{label(temp_c)}")
     except spice.SpiceError as error:
@@ -144,8 +148,11 @@ def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias):
 
     values, retries = run_sampled(deck_for, folder, temp_c)
     if abs(values.get("summing_drift_mv", 0.0)) > SETTLED_MV:
-        # a start that the fitted levels miss, as a faulty integrator gives, settles for longer
-        values, more = run_sampled(lambda body: deck_for(longer_settle(body)), folder, temp_c, "sampled_long")
+        # A start that the fitted levels miss, as a faulty integrator gives, settles for longer.
+        # The longer run has the same start and the same first cycles, so it begins with the
+        # option set that took the shorter one through, and the sets that stopped it come last.
+        values, more = run_sampled(lambda body: deck_for(longer_settle(body)), folder, temp_c, "sampled_long",
+                                   first=retries)
         retries += 1 + more
     check_sampled(values, dc_low, dc_high, temp_c)
     return (reference_weighted(values["low_refp"], values["low_refn"]),

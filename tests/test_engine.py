@@ -252,8 +252,8 @@ def hand_streams():
     yield "count that never arms", stream(alternating, alternating, 400), 400
 
 
-def test_engine_against_reference_in_cocotb(tmp_path, monkeypatch):
-    length = 2 ** 17
+def engine_cases(length=2 ** 17):
+    """Every stream that the RTL engine must count as the reference does, in a fixed order."""
     cases = []
     for phase in PHASES:
         for state in STATES:
@@ -263,4 +263,16 @@ def test_engine_against_reference_in_cocotb(tmp_path, monkeypatch):
         cases.append((name, bits, length, reference))
     for name, bits, short in hand_streams():
         cases.append((name, bits, short, expected(bits, short)))
+    return cases
+
+
+# The streams are shared among this many simulations, which the test runner's workers take
+# side by side; together they hold every case.
+ENGINE_SHARES = 8
+
+
+@pytest.mark.parametrize("share", range(ENGINE_SHARES))
+def test_engine_against_reference_in_cocotb(tmp_path, monkeypatch, share):
+    cases = engine_cases()[share::ENGINE_SHARES]
+    assert cases, f"share {share} holds no stream"
     run_cocotb(cases, tmp_path, monkeypatch)

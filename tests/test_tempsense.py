@@ -234,3 +234,31 @@ def test_a_drifting_start_is_run_again_with_more_cycles(monkeypatch, tmp_path, d
     assert retries == len(expected) - 1
     if len(expected) == 2:
         assert "rise=22\n" in calls[1][1]
+
+
+def test_option_sets_are_tried_from_the_one_named_first(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["stop", "stop", "stop", {"low_refp": 0.05}])
+    values, retries = tempsense.run_sampled(lambda body: body, tmp_path, 70.0, first=2)
+    assert retries == 3
+    lines = (tempsense.SAMPLED_OPTIONS,) + tempsense.FALLBACK_OPTIONS
+    assert [lines.index(next(line for line in lines if line in deck)) for _, deck in calls] == [2, 3, 4, 0]
+
+
+@pytest.mark.parametrize("first", [-1, len(tempsense.FALLBACK_OPTIONS) + 1])
+def test_an_option_set_that_does_not_exist_fails(monkeypatch, tmp_path, first):
+    fake_runs(monkeypatch, [{"low_refp": 0.05}])
+    with pytest.raises(tempsense.TempsenseError, match="no option set"):
+        tempsense.run_sampled(lambda body: body, tmp_path, 70.0, first=first)
+
+
+def test_a_longer_settle_starts_with_the_option_set_that_ended_the_short_run(monkeypatch, tmp_path):
+    figures = {"low_refp": 0.0538, "low_refn": 0.0537, "high_refp": -0.0537, "high_refn": -0.0538}
+    calls = fake_runs(monkeypatch, ["sampled_70: timestep too small", dict(figures, summing_drift_mv=-120.0),
+                                    dict(figures, summing_drift_mv=-1.3)])
+    monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
+    bias = tempsense.bias_params(GOOD_BIAS, 70.0)
+    low, high, retries = tempsense.sampled_dvbe("header.spice", "cells.spice", tmp_path, 70.0, 0.0538, -0.0538, bias)
+    assert [name for name, _ in calls] == ["sampled_70", "sampled_70_retry1", "sampled_long_70"]
+    assert retries == 2
+    assert tempsense.FALLBACK_OPTIONS[0] in calls[2][1] and tempsense.SAMPLED_OPTIONS not in calls[2][1]
+    assert "rise=22\n" in calls[2][1]
