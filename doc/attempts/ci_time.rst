@@ -76,6 +76,24 @@ Cuts
 
 The dummy ring of the drawn core is 8 long devices in place of 16 pairs (32 devices) (design notes), which took a 40 µs function run at typical from 266 s to 246 s of CPU time with the same 34 decisions. The offset bench takes a 5 ns maximum step in place of 1 ns, which gave the same mean ± 3σ of 20 samples to 0.001 mV (design notes) and took a run at typical from 115 s to 76 s.
 
+The whole of CI
+---------------
+
+This project's CI gives .ci/run 7200 s. The run of 04a788a did not end within it there; its clean clone here took 7941 s: tests 315 s, the spec check of spot_sigma 4822 s and its planted faults 2776 s. signoff gives each fault of a configuration an equal share of the cores for the whole of its run, 2 of 8 with three faults. The temperature bench under fault_circuit_model, whose every sampling run drifts and runs again with 20 more cycles, took 1143, 1296 and 1631 s at its three corners, and ran the third after the first had ended. Three changes, none to a circuit, a deck's figures or a row, took the clean-clone run of eec2b91 to 6033 s, with the same table to the last digit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Result in the run of eec2b91
+   * - fault_circuit planted in signoff/ota.toml, the configuration of the OTA on its own, where the OTA bench reads 48.37 dB under it at slow_cold
+     - spot_sigma has two faults, so fault_circuit_model has four cores and its three corners run side by side: faults 1353 s against 2776 s
+   * - A sampling run again with 20 more cycles begins with the option set that ended the shorter run, which has the same start and first cycles
+     - At fast_hot the bench took 1351 s against 1631 s. In the run of 04a788a the longer run at 70 °C had stopped with the two option sets that stopped the shorter run, for 333 s, before the third went through
+   * - The cocotb run of the engine in eight shares of its 39 streams, and the tests on every core with pytest-xdist
+     - 101 s against 315 s
+
 What stands
 -----------
 

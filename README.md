@@ -25,7 +25,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit 1d539ea (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals, alone on the machine), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, and .ci/run exited 0. Its spec check held all 25 rows, and all four planted faults were caught: fault_circuit, fault_circuit_model (temperature_error +21.88 °C) and fault_logic in spot_sigma, the layout fault in sense_core. The later commits change tests, documents and a comment only. signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 1d539ea (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals, alone on the machine), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, and .ci/run exited 0. Its spec check held all 25 rows, and all four planted faults were caught: fault_circuit, fault_circuit_model (temperature_error +21.88 °C) and fault_logic in spot_sigma, the layout fault in sense_core. The clean-clone run of eec2b91 (26 December 2026, same machine, alone on it) wrote the same spec/table.md to the last digit and ended SIGNOFF PASS for signoff/sense_core.toml and signoff/spot_sigma.toml, and SIGNOFF OPEN for signoff/ota.toml and signoff/ptat_gen.toml, whose rows on the undrawn blocks stand on signoff/pending (Open items); its .ci/run exited 0. Between the two runs only tests, documents, a comment, the configurations and the temperature bench's reruns changed (Simulation cost). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
 
 Every figure of the table equals the one of the run of 9454ff8, whose circuits are the same; that run had no figure for the monitor code's σ, because mismatch sample 8 stopped with "timestep too small" 0.86 µs into the supply ramp. The monitor and mean192 benches now run a stopped deck again on a slightly other time grid (design notes, whole-circuit simulation): in this run sample 8 stopped once and ran through with a 19 ns maximum step, and no other whole-circuit run stopped. The monitor code's σ over the 8 samples is 0.00337 FS, so the slow and fast corners' codes lie |0.28309 − 0.21324| / (3 × 0.00337) = 6.9 times the 3σ apart. The whole of .ci/run took 8021 s: the tests 409 s, the spec check of spot_sigma 4596 s and its planted faults 2995 s, against 4785, 3929 and 597 s in the run of dcd9aca (Simulation cost).
 
@@ -122,7 +122,7 @@ The trim refuses a capture, and names the check, when an engine line is missing,
 | rising and falling gains agree | 1 % |
 | rising and falling v0 lie within twice the lag p/(1 − p), with p clipped at the floor below, plus 8 steps | at most 160 steps |
 
-trim_reference runs both pairs of the reference model at ten ramp phases (0 to 0.9 of a step) and three integrator starting states (0, +0.3 and −0.4 V) through the RTL engine in Icarus, and its rows take the worst of the 30 trims. It also tries 46 bad captures: 26 edits of the RTL capture, and five garbles of the bitstream (0.1 % of the bits flipped, a 10-bit slip, the passes swapped, a stream cut in the falling pass, a falling v2 late by 100 steps) on each of four parameter sets, which go through the engine's reference counts (spotsigma/engine.py). tests/test_engine.py holds the RTL engine to those counts in a cocotb run under Icarus on the 30 ramps, four bitstream garbles and five short streams that reach the ends of its sequence (about 4 minutes of `make test`).
+trim_reference runs both pairs of the reference model at ten ramp phases (0 to 0.9 of a step) and three integrator starting states (0, +0.3 and −0.4 V) through the RTL engine in Icarus, and its rows take the worst of the 30 trims. It also tries 46 bad captures: 26 edits of the RTL capture, and five garbles of the bitstream (0.1 % of the bits flipped, a 10-bit slip, the passes swapped, a stream cut in the falling pass, a falling v2 late by 100 steps) on each of four parameter sets, which go through the engine's reference counts (spotsigma/engine.py). tests/test_engine.py holds the RTL engine to those counts in a cocotb run under Icarus on the 30 ramps, four bitstream garbles and five short streams that reach the ends of its sequence (eight cocotb simulations of about 40 s each, which `make test` runs side by side, one on each core, with pytest-xdist).
 
 The leak flag p_flagged is set when p reads below 1 − 3.5·sqrt(step), 0.98703 on these ramps. It stands for p = 0.99, whose leak costs up to 2.17 °C (at 125 °C) of the ±2.5 °C temperature budget, and in that sweep it was never set for p of 0.9998 and above. The ramp's slope, not the leak, ends the 011 run of a modulator with little leak, so p between 0.993 and 0.995 (0.54 to 0.56 °C) may read on either side, and p above 0.995 is not resolved. These figures come from the model: the readings from a sweep of 10 phases and 3 states on three sets of (g, t, a, b) through the engine's reference counts, the temperature cost from doc/leak_budget.py, the model (p, 1, 0, 1, −1) converting the typical ΔVBE of the ded1646 run:
 
@@ -216,7 +216,7 @@ The project needs these tools on the machine, where the `chip` image has them: `
 | flow/ | OpenROAD flow of the logic on sg13g2_stdcell (doc/flow.rst) |
 | benches/ | ngspice decks, the d_cosim harness of the sequencer and its Icarus wrapper |
 | spotsigma/ | decimation, trim, conversion law, the command benches (mean192, tempsense, trim), the post-processing of the whole-circuit decks, the flow report reader and the datasheet generator |
-| signoff/ | sign-off configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits and the pending list |
+| signoff/ | sign-off configurations of the macro (kind models), of the drawn core, and of the OTA and the PTAT generator on their own (kind analog; these two are not drawn yet, so their rows run on the schematic and stand open), the locked limits and the pending list |
 | tests/ | pytest tests of every measurement, with their cases, the cocotb test of the engine (engine_cocotb.py, run by test_engine.py), and the planted faults in tests/faults/ |
 | doc/ | datasheet and its curves, design review, design notes, the logic flow and the recorded attempts |
 
@@ -258,6 +258,8 @@ Wall time of each run in the clean-clone run named under Results (1d539ea), from
 
 The runs add up to 572 minutes, against 481 in the run of dcd9aca: the temperature bench grew from 18.8 to 29.3 minutes with the sampling decks that give the sampled ΔVBE, and the other benches, whose decks are the same but for the circuit changes named under Results, took from 5 % less to 22 % more (trim −5 %, stress −1 %, function +11 %, mean192 +19 %, offset +19 %, monitor +22 %). This machine's times vary by about 20 % from run to run (below), so these runs alone do not show whether the circuits cost more. Side by side on the otherwise idle machine, the function deck cut to 40 µs at typical (extracted core, each run through `signoff sim` from a worktree of its commit) took 255 s of wall time with the circuits of dcd9aca and 235 s with those of 1d539ea, so the circuit changes did not make a cycle dearer. The planted faults took 2995 s against 597 s: under fault_circuit_model every sampling run drifts, so each temperature runs the sampling deck again with 20 more cycles, and the bench takes 20 to 30 minutes a corner, of which signoff ran two corners side by side and the third after the first ended.
 
+The whole of .ci/run has 7200 s in this project's CI, and the run of 04a788a, from the same decks, did not end within it there; on this machine its clean clone took 7941 s (spec check 4822 s, faults 2776 s). Three changes, none of them to a circuit, a deck's figures or a row, took the clean-clone run of eec2b91 to 6033 s (101 minutes): the spec check took 4543 s with the same runs, the planted faults 1353 s and the tests 101 s, and every figure of the table is the same. fault_circuit moved to signoff/ota.toml (Planted faults), so the temperature bench under fault_circuit_model has four cores and runs its three corners side by side (1126, 1268 and 1351 s). Where a sampling run drifts and is run again with 20 more cycles, the longer run begins with the option set that ended the shorter one, since both have the same start and the same first cycles: in the run of 04a788a the longer runs at fast_hot, 70 °C, had first stopped twice with the option sets that had stopped the shorter run, for about 330 s (spotsigma/tempsense.py). The cocotb run of the engine is eight simulations, which `make test` runs side by side with the other tests on every core (pytest-xdist), 101 s against 315 s.
+
 In the run of dcd9aca the runs added up to 481 minutes, so on 8 cores the spec check could not end before 60 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 5.7 to 6.7 s of CPU time, and it is not met (signoff/pending). Over the clean-clone runs of the same whole-circuit decks the spec check took 58 minutes (ded1646, 442 minutes of runs, 4.5 to 6.4 s a cycle), 65 (dcd9aca), 69 (e7a0744) and 83 (2acb1a0, 636 minutes of runs, 8.3 to 10.1 s a cycle), and their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found. The run of 7a9367f took 4684 s. Two changes stand between it and the later runs: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 in that of ded1646). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
 
 ## Planted faults
@@ -266,16 +268,18 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Slip | Row |
 |---|---|---|
-| fault_circuit | the OTA's nMOS cascodes take their gates from the sink bias ib | ota_gain |
+| fault_circuit | the OTA's nMOS cascodes take their gates from the sink bias ib (signoff/ota.toml) | ota_gain |
 | fault_circuit_model | in phase 2 the gate plates of the two switched CMFB capacitors go to the summing nodes in place of cmfb, so each capacitor takes a part of the integrator's state every cycle while the OTA alone keeps its gain. The model bench takes p from the decay, 0.953 at each corner against 0.99999 from the gain formula, and temperature_error reads +21.9 °C at typical (`signoff sim` of model and tempsense in a patched copy) | temperature_error |
 | fault_layout | the Magic script picks the 1-unit by its column, so three units drive the 1-unit leg (signoff/sense_core.toml) | lvs |
 | fault_logic | the engine takes the first return of the count to zero as v2, without the 64-count arming | logic_bench |
 
 fault_circuit_model is a slip that the OTA's own benches cannot see, since the OTA alone keeps its gain. The model bench measures its leak from the decay of the integrator state, and only p moves the temperature reading after chopping and the 27 °C scale: a leak of 1.3e-3 moves it by 0.05 °C, p = 0.99 by 2.2 °C at 125 °C (doc/leak_budget.py), and this slip by about 22 °C.
 
+fault_circuit is planted in signoff/ota.toml, the configuration of the OTA on its own, where the OTA bench reads 48.37 dB at slow_cold under it (ota_gain/schematic, against at least 66 dB); signoff/spot_sigma.toml holds the same row on the same bench. signoff gives each fault of a configuration an equal share of the cores for the whole of its run. With three faults in signoff/spot_sigma.toml the temperature bench under fault_circuit_model had two of the 8 cores and ran its third corner after the first had ended; with two it has four, and runs its three corners side by side.
+
 ## Open items
 
-Every part of the specification is built, and the clean-clone run of 1d539ea ended SIGNOFF PASS for both configurations (Results). The temperature error over mismatch has figures for all 20 samples (Model, trim and temperature). signoff/pending lists two open items. The spec check took 58 to 83 minutes on 8 cores over five clean-clone runs, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts); with the planted faults, whose temperature bench under fault_circuit_model takes 50 minutes, the whole of .ci/run took 134 minutes in the run of 1d539ea against 80 in that of dcd9aca. The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
+The OTA and the PTAT generator are not drawn. The locked limits hold rows on each of them alone with its extracted layout: gain and both phase margins of the OTA, start-up of the generator. signoff/ota.toml and signoff/ptat_gen.toml run those rows on the schematic, where each is met (83.99 dB, 86.25° and 88.30°, and 22.45 µs, at their worst corners), and signoff/pending lists the four rows and the two layouts, so those two configurations end SIGNOFF OPEN. Every other part of the specification is built, and the clean-clone runs of 1d539ea and eec2b91 ended SIGNOFF PASS for signoff/sense_core.toml and signoff/spot_sigma.toml (Results). The temperature error over mismatch has figures for all 20 samples (Model, trim and temperature). signoff/pending also lists two misses. The spec check took 58 to 83 minutes on 8 cores over seven clean-clone runs, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts); the whole of .ci/run took 101 minutes in the run of eec2b91, against 134 in that of 1d539ea and 80 in that of dcd9aca. The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
