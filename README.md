@@ -25,7 +25,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), written by `make datash
 
 ## Results
 
-The table is spec/table.md of one run of .ci/run on a clean clone of commit 1d539ea (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals, alone on the machine), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, and .ci/run exited 0. Its spec check held all 25 rows, and all four planted faults were caught: fault_circuit, fault_circuit_model (temperature_error +21.88 °C) and fault_logic in spot_sigma, the layout fault in sense_core. The clean-clone run of eec2b91 (26 December 2026, same machine, alone on it) wrote the same spec/table.md to the last digit and ended SIGNOFF PASS for signoff/sense_core.toml and signoff/spot_sigma.toml, and SIGNOFF OPEN for signoff/ota.toml and signoff/ptat_gen.toml, whose rows on the undrawn blocks stand on signoff/pending (Open items); its .ci/run exited 0. Between the two runs only tests, documents, a comment, the configurations and the temperature bench's reruns changed (Simulation cost). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
+The table is spec/table.md of one run of .ci/run on a clean clone of commit 1d539ea (25 December 2026, 8 cores, empty HOME, in a folder whose path holds capitals, alone on the machine), copied here as signoff wrote it. That run ended in SIGNOFF PASS for signoff/sense_core.toml and for signoff/spot_sigma.toml, and .ci/run exited 0. Its spec check held all 25 rows, and all four planted faults were caught: fault_circuit, fault_circuit_model (temperature_error +21.88 °C) and fault_logic in spot_sigma, the layout fault in sense_core. The clean-clone run of eec2b91 (26 December 2026, same machine, alone on it) wrote the same spec/table.md to the last digit and ended SIGNOFF PASS for signoff/sense_core.toml and signoff/spot_sigma.toml, and SIGNOFF OPEN for signoff/ota.toml and signoff/ptat_gen.toml, whose rows on the undrawn blocks stand on signoff/pending (Open items); its .ci/run exited 0. Between the two runs the changes are to tests, documents and comments, to the sign-off configurations, to the temperature bench's reruns (Simulation cost), and one helper that the monitor and mean192 benches share for their reruns (spotsigma/spice.py). signoff words every row of a models configuration as met on the schematic, but in this run every whole-circuit, ΔVBE and temperature bench simulated the sensing core as its extracted layout (C only), and the other blocks as schematics with estimated wire loads. The temperature rows are the model fed with the ΔVBE that Cs samples in a transistor run of that extracted core, with the model's parameters from block runs. The trim rows are the reference model through the RTL engine, as the worst over ten ramp phases and three starting states (Trim). The datasheet, doc/datasheet.rst, is generated from the same run.
 
 Every figure of the table equals the one of the run of 9454ff8, whose circuits are the same; that run had no figure for the monitor code's σ, because mismatch sample 8 stopped with "timestep too small" 0.86 µs into the supply ramp. The monitor and mean192 benches now run a stopped deck again on a slightly other time grid (design notes, whole-circuit simulation): in this run sample 8 stopped once and ran through with a 19 ns maximum step, and no other whole-circuit run stopped. The monitor code's σ over the 8 samples is 0.00337 FS, so the slow and fast corners' codes lie |0.28309 − 0.21324| / (3 × 0.00337) = 6.9 times the 3σ apart. The whole of .ci/run took 8021 s: the tests 409 s, the spec check of spot_sigma 4596 s and its planted faults 2995 s, against 4785, 3929 and 597 s in the run of dcd9aca (Simulation cost).
 
