@@ -87,7 +87,7 @@ This project's CI gives .ci/run 7200 s. The run of 04a788a did not end within it
 
    * - Change
      - Result in the run of eec2b91
-   * - fault_circuit planted in signoff/ota.toml, the configuration of the OTA on its own, where the OTA bench reads 48.37 dB under it at slow_cold
+   * - fault_circuit planted in signoff/ota.toml, the configuration of the OTA on its own, where the OTA bench read 48.37 dB under it at slow_cold in the run of eec2b91
      - spot_sigma has two faults, so fault_circuit_model has four cores and its three corners run side by side: faults 1353 s against 2776 s
    * - A sampling run again with 20 more cycles begins with the option set that ended the shorter run, which has the same start and first cycles
      - At fast_hot the bench took 1351 s against 1631 s. In the run of 04a788a the longer run at 70 °C had stopped with the two option sets that stopped the shorter run, for 333 s, before the third went through

@@ -275,11 +275,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 fault_circuit_model is a slip that the OTA's own benches cannot see, since the OTA alone keeps its gain. The model bench measures its leak from the decay of the integrator state, and only p moves the temperature reading after chopping and the 27 °C scale: a leak of 1.3e-3 moves it by 0.05 °C, p = 0.99 by 2.2 °C at 125 °C (doc/leak_budget.py), and this slip by about 22 °C.
 
-fault_circuit is planted in signoff/ota.toml, the configuration of the OTA on its own, where the OTA bench reads 48.37 dB at slow_cold under it (ota_gain/schematic, against at least 66 dB); signoff/spot_sigma.toml holds the same row on the same bench. signoff gives each fault of a configuration an equal share of the cores for the whole of its run. With three faults in signoff/spot_sigma.toml the temperature bench under fault_circuit_model had two of the 8 cores and ran its third corner after the first had ended; with two it has four, and runs its three corners side by side.
+fault_circuit is planted in signoff/ota.toml, the configuration of the OTA on its own, where the OTA bench read 48.37 dB at slow_cold under it in the clean-clone run of eec2b91 (ota_gain/schematic, against at least 66 dB); signoff/spot_sigma.toml holds the same row on the same bench. signoff gives each fault of a configuration an equal share of the cores for the whole of its run. With three faults in signoff/spot_sigma.toml the temperature bench under fault_circuit_model had two of the 8 cores and ran its third corner after the first had ended; with two it has four, and runs its three corners side by side.
 
 ## Open items
 
-The OTA and the PTAT generator are not drawn. The locked limits hold rows on each of them alone with its extracted layout: gain and both phase margins of the OTA, start-up of the generator. signoff/ota.toml and signoff/ptat_gen.toml run those rows on the schematic, where each is met (83.99 dB, 86.25° and 88.30°, and 22.45 µs, at their worst corners), and signoff/pending lists the four rows and the two layouts, so those two configurations end SIGNOFF OPEN. Every other part of the specification is built, and the clean-clone runs of 1d539ea and eec2b91 ended SIGNOFF PASS for signoff/sense_core.toml and signoff/spot_sigma.toml (Results). The temperature error over mismatch has figures for all 20 samples (Model, trim and temperature). signoff/pending also lists two misses. The spec check took 58 to 83 minutes on 8 cores over seven clean-clone runs, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts); the whole of .ci/run took 101 minutes in the run of eec2b91, against 134 in that of 1d539ea and 80 in that of dcd9aca. The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
+The OTA and the PTAT generator are not drawn. The locked limits hold rows on each of them alone with its extracted layout: gain and both phase margins of the OTA, start-up of the generator. signoff/ota.toml and signoff/ptat_gen.toml run those rows on the schematic, where each is met (83.99 dB, 86.25° and 88.30°, and 22.45 µs, at their worst corners in the clean-clone run of eec2b91), and signoff/pending lists the four rows and the two layouts, so those two configurations end SIGNOFF OPEN. Every other part of the specification is built, and the clean-clone runs of 1d539ea and eec2b91 ended SIGNOFF PASS for signoff/sense_core.toml and signoff/spot_sigma.toml (Results). The temperature error over mismatch has figures for all 20 samples (Model, trim and temperature). signoff/pending also lists two misses. The spec check took 58 to 83 minutes on 8 cores over seven clean-clone runs, and its longest run 30 to 42 minutes, against the 30 and 20 minutes aimed for (doc/attempts/ci_time.rst records the attempts); the whole of .ci/run took 101 minutes in the run of eec2b91, against 134 in that of 1d539ea and 80 in that of dcd9aca. The Cs input plates reach 1.45 V (slow_cold) to 1.53 V (fast_hot) at the start of phase 2 in the first cycles after the select changes from a monitor to a 1.3 V test input, above the 1.3 V that the plan sets for the input side of Cs (stress, this circuit). The right plates join the summing node about 0.4 ns before the left plates join their reference, and the summing node still holds the monitor's charge balance. The mux switch is open then, so the mux output stays at or below 1.32 V, the 1.3 V input plus its switch charge, and the sg13_lv nodes at or below 0.69 V; every device on the plates is sg13_hv. The overshoot at the start of phase 1 that the plates had before, 1.47 to 1.49 V, is gone with the right-plate resistors on the plate side (design notes). The whole-macro power-up cases and the select-change run below are from the circuits before the generator's started output and the plate-side resistors, and have not been run again.
 
 The whole-macro power-up cases of `make powerup` (en with the supplies, 1 µs and 20 µs after them, and avdd 10 µs before dvdd, with the controls driven from bench sources) start at every corner on the extracted core, the worst in 12.1 µs at fast_hot. Every whole-circuit deck runs one option set, gear, reltol 1e-3, KLU, gmin 1e-10 and trtol 1 (the trtol that XSPICE sets in the sequencer decks), and the power-up bench adds a 1 ns maximum step. Without these the kit's models stop with a NaN solution at switching events (design notes).
 
