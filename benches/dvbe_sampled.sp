@@ -140,7 +140,11 @@ meas tran low_refp find across at=$&open_1
 meas tran low_refn find across at=$&open_2
 meas tran high_refp find across at=$&open_3
 meas tran high_refn find across at=$&open_4
+* the summing level at each sample, from which the temperature bench extrapolates the
+* settled level of a start that misses it
 meas tran summing_first find summing at=$&open_1
+meas tran summing_second find summing at=$&open_2
+meas tran summing_third find summing at=$&open_3
 meas tran summing_last find summing at=$&open_4
 let summing_drift_mv = 1e3 * (summing_last - summing_first)
 echo "summing_drift_mv = $&summing_drift_mv"

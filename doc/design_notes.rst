@@ -491,13 +491,16 @@ Whole-circuit simulation
      - The stress bench runs the whole-circuit option set with trtol 1 (gear, reltol 1e-3, KLU, gmin 1e-10), which ran through at typical before the monitor was resized (lv_max_v 0.69 V, plate_max_v 1.46 V); the clean-clone run named in the README covers the committed circuit at every corner.
    * - In the clean-clone run of 9454ff8 the planted fault fault_circuit_model was not caught: the temperature bench gave no figure at any corner, because the sampling run of the patched integrator drifted −75.7 to −76.8 mV on its summing nodes at −40 °C and the bench refused it.
      - The fault joins the gate plates of the switched CMFB capacitors to the summing nodes in phase 2, so the summing nodes do not hold the common mode that the sampling deck's fitted start assumes; the refusal is an error of the bench, not a failed row.
-     - A run whose start drifts more than 3 mV is run again with 20 more cycles before the four sampled ones, which costs nothing where the start holds; the refusal stays for a run that still drifts. On a copy with the fault applied, at typical, every temperature then ran and temperature_error read +21.88 °C at 125 °C, a missed row (``signoff sim`` of tempsense, 1553e80). In the clean-clone run of 1d539ea the fault was caught with temperature_error +21.88 °C; the bench under the fault took 20 to 30 minutes a corner against 10 without it, since every temperature runs the sampling deck twice.
+     - A run whose start drifts more than 3 mV is run again with 20 more cycles before the four sampled ones, which costs nothing where the start holds; the refusal stays for a run that still drifts. Since the entry on the CI time-out of c6a7892 below, the run is first taken again from the settled level that its four summing levels give. On a copy with the fault applied, at typical, every temperature then ran and temperature_error read +21.88 °C at 125 °C, a missed row (``signoff sim`` of tempsense, 1553e80). In the clean-clone run of 1d539ea the fault was caught with temperature_error +21.88 °C; the bench under the fault took 20 to 30 minutes a corner against 10 without it, since every temperature runs the sampling deck twice.
    * - In the same run, mismatch sample 8 of the monitor bench stopped with "timestep too small" 0.86 µs into the supply ramp, in the generator's first npn13G2 (xdut.xbias.xq1_0), so the monitor code's σ and the separation goal had no figure and the run ended SIGNOFF FAIL.
      - The NaN solution of the kit's PSP103 in the supply ramp (whole-circuit simulation, above). The started devices at the end of the generator give every later device of each fixed-seed sample other draws, and this sample's draws meet it.
      - The stop falls at one point of one time grid: the same deck run to 2 µs stopped at 0.86 µs with its 20 ns maximum step and ran through with 10, 19 and 25 ns. The monitor bench is now a command (spotsigma/monitor.py), and mean192 runs the same way: where a run stops, the deck is run again in a new ngspice process with a maximum step of 19 ns and then 21 ns (spotsigma/spice.py), and the bench prints how many runs stopped. The function bench stays a deck that signoff runs, at its three corners with nominal devices, where it runs through. A rerun inside the same deck does not serve, because the sequencer's co-simulation does not start a second time in one ngspice process: such a rerun of this sample ran through, but the sequencer came up with no ports and the logic never answered. In the clean-clone run of 1d539ea sample 8 stopped once and ran through at 19 ns (code 0.250 FS), no other monitor or mean192 run stopped, and the monitor code's σ over the 8 samples is 0.00337 FS.
    * - The whole of .ci/run of 04a788a did not end within the 7200 s that this project's CI gives it; its clean clone here took 7941 s (tests 315 s, spec check 4822 s, planted faults 2776 s).
      - signoff gives each fault of a configuration an equal share of the cores for the whole of its run, 2 of 8 with three faults in signoff/spot_sigma.toml. The temperature bench under fault_circuit_model runs every sampling deck again with 20 more cycles, so its three corners took 1143, 1296 and 1631 s, the third after the first. At fast_hot the longer runs began with the option sets that had stopped the shorter ones, and stopped again (333 s at 70 °C). The cocotb test of the engine was one 266 s simulation.
      - fault_circuit is planted in signoff/ota.toml, the OTA's own configuration, where ota_gain catches it on the schematic, so fault_circuit_model has four cores and runs its corners side by side; the longer sampling run begins with the option set that ended the shorter one (spotsigma/tempsense.py); the engine's streams run as eight cocotb simulations on all cores (pytest-xdist). The clean-clone run of eec2b91 took 6033 s (faults 1353 s, tests 101 s) with the same table to the last digit (doc/attempts/ci_time.rst).
+   * - The whole of .ci/run of c6a7892 did not end within the 7200 s of this project's CI: it stopped in the planted faults, after the spec check had passed. Its clean clone here took 5791 s (spec check 4346 s, faults 1325 s).
+     - The faults run after the spec check, and their time was the temperature bench under fault_circuit_model: at each of its five temperatures the sampling run drifted (−76 to −146 mV over its four sampled cycles at typical), and the 20-cycle run that followed took about 117 s, so a corner took 1100 to 1350 s, on three cores while the other five idled. Stopped at 7200 s after the spec check, that CI run went at least 24 % slower than the clean clone here, where the CI runs of dcd9aca and 1d539ea had gone 4 and 16 % faster than theirs.
+     - The drifting run is taken again with its summing start moved to the level that the summing nodes were settling to: the four sampled levels step by the same ratio each cycle (about 0.8 under the fault), which gives that level, and the first sampled level lags the start by one cycle. Under the fault at typical, −40 °C, the levels 1.5899, 1.5592, 1.5340 and 1.5137 V gave a shift of −0.2023 V, and a run from −0.2025 V drifted −0.5 mV. A second run takes the secant of drift against shift, and the 20-cycle run stays where both drift. With the patch applied, ``signoff sim`` of tempsense at typical took 608 s against 1126 s in the run of eec2b91, each temperature needed one such run (drift −0.5 to −1.2 mV), and temperature_error read +21.8836 °C as before; without the patch the bench printed the same figures to the last digit as in the run of c6a7892.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.

@@ -22,6 +22,12 @@ SAME_DRAWS = 1e-3
 SETTLED_MV = 3.0
 # clock cycles added before the sampled ones where the fitted start misses by more than that
 LONG_SETTLE_CYCLES = 20
+# runs from a start moved to the extrapolated settled level, before the longer settle is taken
+START_SHOTS = 2
+# summing levels at the four samples, as the sampling deck prints them
+LEVELS = ("summing_first", "summing_second", "summing_third", "summing_last")
+# the line of the sampling deck that sets the summing nodes' start, and where a shift goes
+SUM_START_LINE = "let sum_level = plates + 1e-3 * ("
 SAMPLES = ("low_refp", "low_refn", "high_refp", "high_refn")
 # figures of the dvbe run, and the sampling deck's bias parameters that they set, in V and A
 BIAS = {"bias_vbp_v": ("vbp_bias", 1.0), "bias_vbc_v": ("vbc_bias", 1.0),
@@ -138,8 +144,76 @@ def longer_settle(body, cycles=LONG_SETTLE_CYCLES):
     return body
 
 
+def drifting(values):
+    return abs(values.get("summing_drift_mv", 0.0)) > SETTLED_MV
+
+
+def settled_shift(values, temp_c):
+    """Shift of the summing start, in V, that puts the first sample on the settled level.
+
+    The summing common mode settles by a ratio r a cycle, so the four levels L1..L4 give
+    r = sqrt(d3/d1) from their steps, and the settled level L4 + d3 r/(1 - r). L1 is read
+    one cycle after the start, so the start moves by the gap from L1 divided by r. None
+    where the steps do not shrink with one sign, which no such settling gives.
+    """
+    missing = [name for name in LEVELS if name not in values]
+    if missing:
+        raise TempsenseError(f"the sampling run at {temp_c:g} C printed no {', '.join(missing)}")
+    levels = np.array([values[name] for name in LEVELS], dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise TempsenseError(f"the summing levels of the sampling run at {temp_c:g} C are not finite")
+    steps = np.diff(levels)
+    if not (np.all(steps > 0) or np.all(steps < 0)) or abs(steps[2]) >= abs(steps[0]):
+        return None
+    ratio = float(np.sqrt(steps[2] / steps[0]))
+    settled = levels[3] + steps[2] * ratio / (1 - ratio)
+    return float((settled - levels[0]) / ratio)
+
+
+def secant_shift(tried):
+    """The shift at which the drift crosses zero, on the line through the last two runs."""
+    (shift_a, drift_a), (shift_b, drift_b) = tried[-2:]
+    if drift_a == drift_b:
+        return None
+    return shift_b - drift_b * (shift_b - shift_a) / (drift_b - drift_a)
+
+
+def shifted_start(body, shift_v):
+    """The sampling deck with its summing start moved by shift_v."""
+    if body.count(SUM_START_LINE) != 1:
+        raise TempsenseError("the sampling deck does not set the summing start once")
+    return body.replace(SUM_START_LINE, f"let sum_level = plates + {shift_v:.6f} + 1e-3 * (")
+
+
+def settle_start(deck_for, folder, temp_c, values, first):
+    """Figures of a run whose summing nodes hold, after a start that drifted, and the runs taken.
+
+    A start that the fitted levels miss, as a faulty integrator gives, is moved to the level
+    that the drifting run was settling to, then by the secant of drift against shift. Where
+    those shots drift too, the run is taken again with LONG_SETTLE_CYCLES more cycles. Each
+    run begins with the option set that took the one before it through.
+    """
+    runs = 0
+    tried = [(0.0, values["summing_drift_mv"])]
+    shift = settled_shift(values, temp_c)
+    for shot in range(1, START_SHOTS + 1):
+        if shift is None:
+            break
+        values, more = run_sampled(lambda body, shift=shift: deck_for(shifted_start(body, shift)), folder, temp_c,
+                                   f"sampled_start{shot}", first=first)
+        runs += 1 + more
+        first = (first + more) % (1 + len(FALLBACK_OPTIONS))
+        if not drifting(values):
+            return values, runs
+        tried.append((shift, values["summing_drift_mv"]))
+        shift = secant_shift(tried)
+    values, more = run_sampled(lambda body: deck_for(longer_settle(body)), folder, temp_c, "sampled_long",
+                               first=first)
+    return values, runs + 1 + more
+
+
 def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias):
-    """dVBE with swap low and high as Cs samples it, in volts, and the runs that stopped."""
+    """dVBE with swap low and high as Cs samples it, in volts, and the runs that stopped or drifted."""
     params = ".param " + " ".join(f"{name}={value:.9g}" for name, value in sorted(bias.items())) + "\n"
 
     def deck_for(body):
@@ -147,13 +221,9 @@ def sampled_dvbe(header, netlist, folder, temp_c, dc_low, dc_high, bias):
                              temperature_c=temp_c)
 
     values, retries = run_sampled(deck_for, folder, temp_c)
-    if abs(values.get("summing_drift_mv", 0.0)) > SETTLED_MV:
-        # A start that the fitted levels miss, as a faulty integrator gives, settles for longer.
-        # The longer run has the same start and the same first cycles, so it begins with the
-        # option set that took the shorter one through, and the sets that stopped it come last.
-        values, more = run_sampled(lambda body: deck_for(longer_settle(body)), folder, temp_c, "sampled_long",
-                                   first=retries)
-        retries += 1 + more
+    if drifting(values):
+        values, more = settle_start(deck_for, folder, temp_c, values, first=retries)
+        retries += more
     check_sampled(values, dc_low, dc_high, temp_c)
     return (reference_weighted(values["low_refp"], values["low_refn"]),
             reference_weighted(values["high_refp"], values["high_refn"]), retries)

@@ -222,11 +222,17 @@ def test_a_deck_that_a_longer_settle_cannot_shift_fails():
         tempsense.longer_settle(body)
 
 
+# summing levels of a start that drifts and does not settle geometrically: the steps grow
+UNSETTLING = {"summing_first": 1.70, "summing_second": 1.69, "summing_third": 1.67, "summing_last": 1.62}
+
+
 @pytest.mark.parametrize("drift,expected", [(-76.2, ["sampled_27", "sampled_long_27"]), (1.2, ["sampled_27"]),
                                             (3.5, ["sampled_27", "sampled_long_27"])])
-def test_a_drifting_start_is_run_again_with_more_cycles(monkeypatch, tmp_path, drift, expected):
+def test_a_drifting_start_that_does_not_settle_is_run_again_with_more_cycles(monkeypatch, tmp_path, drift,
+                                                                                   expected):
     figures = {"low_refp": 0.0538, "low_refn": 0.0537, "high_refp": -0.0537, "high_refn": -0.0538}
-    calls = fake_runs(monkeypatch, [dict(figures, summing_drift_mv=drift), dict(figures, summing_drift_mv=0.4)])
+    calls = fake_runs(monkeypatch, [dict(figures, summing_drift_mv=drift, **UNSETTLING),
+                                    dict(figures, summing_drift_mv=0.4)])
     monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
     bias = tempsense.bias_params(GOOD_BIAS, 27.0)
     low, high, retries = tempsense.sampled_dvbe("header.spice", "cells.spice", tmp_path, 27.0, 0.0538, -0.0538, bias)
@@ -234,6 +240,109 @@ def test_a_drifting_start_is_run_again_with_more_cycles(monkeypatch, tmp_path, d
     assert retries == len(expected) - 1
     if len(expected) == 2:
         assert "rise=22\n" in calls[1][1]
+
+
+def geometric(settled, gap, ratio):
+    """Summing levels one cycle apart, gap * ratio**k from the settled level, k = 1 to 4."""
+    return dict(zip(tempsense.LEVELS, (settled + gap * ratio ** k for k in (1, 2, 3, 4))))
+
+
+@pytest.mark.parametrize("gap", [0.2, -0.15])
+def test_a_geometric_settling_gives_its_start_shift_with_its_sign(gap):
+    # the start sits gap above the settled level, so it moves by -gap
+    assert tempsense.settled_shift(geometric(1.4, gap, 0.8), 27.0) == pytest.approx(-gap, abs=1e-9)
+    assert tempsense.settled_shift(geometric(1.4, gap, 0.5), 27.0) == pytest.approx(-gap, abs=1e-9)
+
+
+def test_the_drifting_run_of_the_faulty_integrator_gives_its_shift():
+    # fault_circuit_model at typical, -40 C: a start moved by -0.2025 V then drifted -0.5 mV
+    levels = dict(zip(tempsense.LEVELS, (1.589906, 1.559220, 1.533986, 1.513692)))
+    assert tempsense.settled_shift(levels, -40.0) == pytest.approx(-0.2025, abs=2e-3)
+
+
+@pytest.mark.parametrize("levels", [(1.70, 1.69, 1.67, 1.62), (1.70, 1.60, 1.65, 1.64), (1.70, 1.70, 1.70, 1.70),
+                                    (1.60, 1.62, 1.61, 1.60)])
+def test_levels_that_do_not_settle_give_no_shift(levels):
+    assert tempsense.settled_shift(dict(zip(tempsense.LEVELS, levels)), 27.0) is None
+
+
+@pytest.mark.parametrize("change", [{"summing_second": None}, {"summing_third": float("nan")},
+                                    {"summing_last": None}])
+def test_missing_or_garbled_levels_fail(change):
+    levels = geometric(1.4, 0.2, 0.8)
+    for name, value in change.items():
+        if value is None:
+            del levels[name]
+        else:
+            levels[name] = value
+    with pytest.raises(tempsense.TempsenseError):
+        tempsense.settled_shift(levels, 27.0)
+
+
+def test_the_secant_finds_where_a_linear_drift_crosses_zero_in_both_orders():
+    def drift(shift):
+        return 375.0 * (shift + 0.203)
+    tried = [(0.0, drift(0.0)), (-0.1646, drift(-0.1646))]
+    assert tempsense.secant_shift(tried) == pytest.approx(-0.203, abs=1e-9)
+    assert tempsense.secant_shift(tried[::-1]) == pytest.approx(-0.203, abs=1e-9)
+    assert tempsense.secant_shift([(0.0, 5.0), (-0.1, 5.0)]) is None
+
+
+def test_a_shifted_start_moves_the_summing_start_alone():
+    body = spice.bench_body(tempsense.SAMPLED_DECK)
+    shifted = tempsense.shifted_start(body, -0.2025)
+    assert "let sum_level = plates + -0.202500 + 1e-3 * (" in shifted
+    assert len(shifted) - len(body) == len(" + -0.202500")
+    with pytest.raises(tempsense.TempsenseError, match="summing start"):
+        tempsense.shifted_start(body.replace(tempsense.SUM_START_LINE, "let sum_level = plates + ("), 0.1)
+
+
+def sampled(figures, tmp_path, temp_c=27.0):
+    bias = tempsense.bias_params(GOOD_BIAS, temp_c)
+    return tempsense.sampled_dvbe("header.spice", "cells.spice", tmp_path, temp_c, 0.0538, -0.0538, bias)
+
+
+FIGURES = {"low_refp": 0.0538, "low_refn": 0.0537, "high_refp": -0.0537, "high_refn": -0.0538}
+
+
+def test_a_drifting_start_is_moved_to_its_settled_level(monkeypatch, tmp_path):
+    first = dict(FIGURES, summing_drift_mv=-76.2, **geometric(1.4, 0.2, 0.8))
+    calls = fake_runs(monkeypatch, [first, dict(FIGURES, summing_drift_mv=-0.5, low_refp=0.0541)])
+    monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
+    low, high, retries = sampled(FIGURES, tmp_path)
+    assert [name for name, _ in calls] == ["sampled_27", "sampled_start1_27"]
+    assert retries == 1
+    assert "plates + -0.200000 + 1e-3" in calls[1][1] and "tran 2n 4.51u 0 20n" in calls[1][1]
+    assert "plates + -" not in calls[0][1]
+    # the figures are those of the run that held
+    assert low == pytest.approx(tempsense.reference_weighted(0.0541, 0.0537))
+
+
+def test_shots_that_keep_drifting_end_in_the_longer_settle(monkeypatch, tmp_path):
+    # drift = 375 mV/V * (shift + 0.16) in the shots, so the secant lands on -0.16
+    first = dict(FIGURES, summing_drift_mv=-76.2, **geometric(1.4, 0.2, 0.8))
+    calls = fake_runs(monkeypatch, [first, dict(FIGURES, summing_drift_mv=375.0 * (-0.2 + 0.16)),
+                                    dict(FIGURES, summing_drift_mv=4.0), dict(FIGURES, summing_drift_mv=0.3)])
+    monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
+    low, high, retries = sampled(FIGURES, tmp_path)
+    assert [name for name, _ in calls] == ["sampled_27", "sampled_start1_27", "sampled_start2_27", "sampled_long_27"]
+    assert retries == 3
+    expected = -0.2 - (-15.0) * (-0.2 - 0.0) / (-15.0 - (-76.2))
+    assert f"plates + {expected:.6f} + 1e-3" in calls[2][1]
+    assert "rise=22\n" in calls[3][1] and "plates + -" not in calls[3][1]
+
+
+def test_each_shot_starts_with_the_option_set_that_ended_the_run_before(monkeypatch, tmp_path):
+    first = dict(FIGURES, summing_drift_mv=-76.2, **geometric(1.4, 0.2, 0.8))
+    calls = fake_runs(monkeypatch, ["sampled_27: timestep too small", first, "sampled_start1_27: timestep too small",
+                                    dict(FIGURES, summing_drift_mv=0.2)])
+    monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
+    low, high, retries = sampled(FIGURES, tmp_path)
+    assert [name for name, _ in calls] == ["sampled_27", "sampled_27_retry1", "sampled_start1_27",
+                                           "sampled_start1_27_retry1"]
+    assert retries == 3
+    lines = (tempsense.SAMPLED_OPTIONS,) + tempsense.FALLBACK_OPTIONS
+    assert [lines.index(next(line for line in lines if line in deck)) for _, deck in calls] == [0, 1, 1, 2]
 
 
 def test_option_sets_are_tried_from_the_one_named_first(monkeypatch, tmp_path):
@@ -253,7 +362,8 @@ def test_an_option_set_that_does_not_exist_fails(monkeypatch, tmp_path, first):
 
 def test_a_longer_settle_starts_with_the_option_set_that_ended_the_short_run(monkeypatch, tmp_path):
     figures = {"low_refp": 0.0538, "low_refn": 0.0537, "high_refp": -0.0537, "high_refn": -0.0538}
-    calls = fake_runs(monkeypatch, ["sampled_70: timestep too small", dict(figures, summing_drift_mv=-120.0),
+    calls = fake_runs(monkeypatch, ["sampled_70: timestep too small",
+                                    dict(figures, summing_drift_mv=-120.0, **UNSETTLING),
                                     dict(figures, summing_drift_mv=-1.3)])
     monkeypatch.setattr(tempsense, "check_sampled", lambda values, *rest: None)
     bias = tempsense.bias_params(GOOD_BIAS, 70.0)

@@ -91,7 +91,7 @@ Only the agreeing fraction resolves a 10 mV offset or a 2 % gain error over 192 
 
 The model (model/spot_sigma_model.sv) is the leaky integrator and threshold quantizer u(i) = p·u(i−1) + g·(x(i−1) − Q(u(i−1))), with x and u in volts at the modulator input and the integrator output. model/extract.py takes its parameters at a corner from short block runs through signoff's header and netlist: the bias point, 17 integrator cycles with the comparator (g, a, b and the decay of the state), two staircases on the comparator (t) and the OTA's DC gain with Cs, Ci and the summing-node capacitance. The coarse staircase rises through ±78 mV in 4 mV steps and the fine one rises and falls through ±3 mV in 0.3 mV steps about the coarse crossing, 81 comparator cycles in all, so an offset of several tens of millivolts is measured. Where the small-signal gain run stops, the gain is the slope of 20 swept operating points, each solved from its neighbour; the held point that opens each half of the sweep is solved from scratch to the solver's looser tolerance and is left out (design notes). p is the decay of the state wherever 1 − p reaches 1e-4, and otherwise the gain formula's value, which the decay then checks within a factor of 3. The model bench prints both values of p, which one the model takes (p_from_decay) and which run gave the gain (ota_gain_from_sweep) at every corner.
 
-The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the dvbe bench's deck gives the DC ΔVBE of the extracted core and the generator in both swap states, and benches/dvbe_sampled.sp gives the ΔVBE that the two Cs hold where the right plates open: core, mux, clock generator and integrator for four cycles, biased with the generator's settled outputs that the dvbe run prints (a running generator in that deck stopped its operating point at some corners), each swap state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference. The bench prints both (dvbe_dc_mv and dvbe_mv) and their difference (sampled_dc_pct), and the model converts the sampled value. A sampling run that stops at its operating point, which the kit's PSP103 does at some corners and temperatures and not at others, is repeated with other option lines, and the bench prints how many stopped (sampled_retries). Block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. Every reading is divided by the same m and α is taken from the 27 °C reading so divided, so m cancels in the error: a trim gain of 1.0 and one of 0.5 give the same figure (tests/test_tempsense.py), and the temperature rows do not exercise the trim, which the trim rows judge. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
+The temperature bench (spotsigma/tempsense.py) runs at each corner at −40, 0, 27, 70 and 125 °C. At each temperature the dvbe bench's deck gives the DC ΔVBE of the extracted core and the generator in both swap states, and benches/dvbe_sampled.sp gives the ΔVBE that the two Cs hold where the right plates open: core, mux, clock generator and integrator for four cycles, biased with the generator's settled outputs that the dvbe run prints (a running generator in that deck stopped its operating point at some corners), each swap state after a vrefp and after a vrefn phase 2, weighted by the share that the modulator gives each reference. The bench prints both (dvbe_dc_mv and dvbe_mv) and their difference (sampled_dc_pct), and the model converts the sampled value. A sampling run that stops at its operating point, which the kit's PSP103 does at some corners and temperatures and not at others, is repeated with other option lines. Where the summing nodes drift more than 3 mV over the four sampled cycles, because the deck's fitted start misses the level that they settle to (as it does for a faulty integrator), the run is taken again with its summing start moved to that level, which the four sampled levels give, since they settle by the same ratio each cycle; a second run moves it by the secant of drift against shift, and where that run drifts too, the deck runs 20 more cycles before the sampled ones. The bench prints how many runs stopped or drifted (sampled_retries). Block runs give the model's parameters at that temperature, and the model makes one chopped 16384-cycle conversion with a triangular window on each half. One ramp trim at 27 °C gives m, and the conversion law of spotsigma/law.py, the core's design equation with the kit's NF(T), the rsil and rppd temperature coefficients, the emitter resistance and the reverse Early effect, turns the reading into temperature with α from the 27 °C reading alone. Every reading is divided by the same m and α is taken from the 27 °C reading so divided, so m cancels in the error: a trim gain of 1.0 and one of 0.5 give the same figure (tests/test_tempsense.py), and the temperature rows do not exercise the trim, which the trim rows judge. The trim bench prints the offset left after the ramp trim against the model's exact offset (section 3.1 of Testing and Characterization of the One-Bit First-Order Delta-Sigma Modulator).
 
 `make temperature_mismatch` runs the same bench outside CI on 20 fixed-seed mismatch samples at typical (about 10 CPU-minutes a sample), each with its own 27 °C scale, and prints the mean and the mean ± 3σ of the error at −40, 0, 70 and 125 °C; at 27 °C each sample's error is zero by construction. Its run of 33c22d0 (25 December 2026, the circuits of 9454ff8, extracted core, the other blocks as schematics, 7 runs side by side) gave figures for all 20 samples:
 
