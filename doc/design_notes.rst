@@ -499,8 +499,8 @@ Whole-circuit simulation
      - signoff gives each fault of a configuration an equal share of the cores for the whole of its run, 2 of 8 with three faults in signoff/spot_sigma.toml. The temperature bench under fault_circuit_model runs every sampling deck again with 20 more cycles, so its three corners took 1143, 1296 and 1631 s, the third after the first. At fast_hot the longer runs began with the option sets that had stopped the shorter ones, and stopped again (333 s at 70 °C). The cocotb test of the engine was one 266 s simulation.
      - fault_circuit is planted in signoff/ota.toml, the OTA's own configuration, where ota_gain catches it on the schematic, so fault_circuit_model has four cores and runs its corners side by side; the longer sampling run begins with the option set that ended the shorter one (spotsigma/tempsense.py); the engine's streams run as eight cocotb simulations on all cores (pytest-xdist). The clean-clone run of eec2b91 took 6033 s (faults 1353 s, tests 101 s) with the same table to the last digit (doc/attempts/ci_time.rst).
    * - The whole of .ci/run of c6a7892 did not end within the 7200 s of this project's CI: it stopped in the planted faults, after the spec check had passed. Its clean clone here took 5791 s (spec check 4346 s, faults 1325 s).
-     - The faults run after the spec check, and their time was the temperature bench under fault_circuit_model: at each of its five temperatures the sampling run drifted (−76 to −146 mV over its four sampled cycles at typical), and the 20-cycle run that followed took about 117 s, so a corner took 1100 to 1350 s, on three cores while the other five idled. Stopped at 7200 s after the spec check, that CI run went at least 24 % slower than the clean clone here, where the CI runs of dcd9aca and 1d539ea had gone 4 and 16 % faster than theirs.
-     - The drifting run is taken again with its summing start moved to the level that the summing nodes were settling to: the four sampled levels step by the same ratio each cycle (about 0.8 under the fault), which gives that level, and the first sampled level lags the start by one cycle. Under the fault at typical, −40 °C, the levels 1.5899, 1.5592, 1.5340 and 1.5137 V gave a shift of −0.2023 V, and a run from −0.2025 V drifted −0.5 mV. A second run takes the secant of drift against shift, and the 20-cycle run stays where both drift. With the patch applied, ``signoff sim`` of tempsense at typical took 608 s against 1126 s in the run of eec2b91, each temperature needed one such run (drift −0.5 to −1.2 mV), and temperature_error read +21.8836 °C as before; without the patch the bench printed the same figures to the last digit as in the run of c6a7892.
+     - The faults run after the spec check, and their time was the temperature bench under fault_circuit_model: at each of its five temperatures the sampling run drifted (−76 to −146 mV over its four sampled cycles at typical), and the 20-cycle run that followed took about 117 s, so a corner took 1100 to 1350 s, the three corners on three of the eight cores. Stopped at 7200 s after the spec check, that CI run went at least 24 % slower than the clean clone here, where the CI runs of dcd9aca and 1d539ea had gone 4 and 16 % faster than theirs.
+     - The drifting run is taken again with its summing start moved to the level that the summing nodes were settling to: the four sampled levels step by the same ratio each cycle (about 0.8 under the fault), which gives that level, and the first sampled level lags the start by one cycle. Under the fault at typical, −40 °C, the levels 1.5899, 1.5592, 1.5340 and 1.5137 V gave a shift of −0.2023 V, and a run from −0.2025 V drifted −0.5 mV. A second run takes the secant of drift against shift, and the 20-cycle run stays where both drift. With the patch applied, ``signoff sim`` of tempsense at typical took 608 s against 1126 s in the run of eec2b91, each temperature needed one such run (drift −0.5 to −1.2 mV), and temperature_error read +21.8836 °C as before; without the patch the bench printed the same figures to the last digit as in the run of c6a7892. In the clean-clone run of 49bf7fd the fault was caught with temperature_error +21.88 °C at every corner, the faults took 760 s against 1325 s, and the whole of .ci/run 5645 s.
    * - A whole-circuit cycle spends 30 % of its time points on rejected steps.
      - ngspice sets trtol to 1 wherever XSPICE devices are present, seven times tighter than its default. The d_cosim sequencer and its bridges are such devices.
      - None. Restoring trtol to 7 (xtrtol=7) cut a 45 µs run from 222 s to 31 s, but stopped the supply ramp with a timestep error at every corner, and xtrtol of 2 to 4 stopped at some corners. Trapezoidal integration at trtol 1 takes 20 % less time and kept the first 39 decisions unchanged, but once the plates were parked it stopped at clock edges in the generator's npn13G2 in 6 of 9 mean192 runs, the function run and 7 of 10 monitor runs of a clean-clone run. The functional decks keep gear.
@@ -627,6 +627,6 @@ The runs took 75, 94 and 69 s of CPU time. A lies between 88.0 and 88.9 dB, Cs/C
    * - In the runs of ``make temperature_mismatch`` one or two of the 20 samples gave no figure: the small-signal gain run stopped at node ib (sample 8 at −40 °C, sample 14 at 0 °C), and the gain sweep was refused as "not linear over its span".
      - The sweep moves the OTA's held output difference over ±20 mV, and at about 86 dB the input difference moves by about 1 µV, 0.104 µV a step. The held point opens each half of the sweep and is solved from scratch, and ngspice ends that search once a Newton step moves no node by more than reltol times its level, about 0.2 mV at reltol 1e-4. In sample 14 at 0 °C the held point's input lay about 0.06 µV off the line of the later points, which each start from their neighbour and lie on one line within 1e-4 of the span, so the fit of output on input was refused with every option line. The same deck with reltol 1e-6 and vntol 1e-11 put the held point on the line, and both halves read 85.66 dB.
      - The fit leaves out the held point and takes the 20 later points (model/extract.py, tests/test_extract.py with the figures of that sample typed in). On the traces of that sample the gain reads 85.66 dB; on the fast_hot, −40 °C sweep of the clean-clone run of 9454ff8 it reads 85.19 dB. ``make temperature_mismatch`` on 33c22d0 then gave figures for all 20 samples (README). A tighter reltol in the sweep deck does not serve alone: that fast_hot sweep, whose operating point only reltol 1e-3 ran through, stopped with reltol 1e-6 and vntol 1e-11 as well.
-   * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed |r/(2fs)|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
+   * - On ramps that start at another sub-step phase against the clock, the trim's v0 missed \|r/(2fs)\|: 1.18 times for the reference model through the RTL engine, and up to 2.5 times for other parameters in a model sweep (doc/attempts/trim_v0.rst).
      - v0 = (v1 + v2)/2 from the first return of the count lies on a one-step grid, because v2 − v1 is odd, and the bits near v1 and v2 do not change for a fraction of a step, so the rising and falling rounding errors do not cancel. The trend of one ramp pair still rounds with the limit cycles for some offsets (up to 1.28).
      - The engine sums the count over two 64-cycle halves after v1 and two that straddle v2, the trim takes v0 where the trend at the end returns to the level before v1, and the tester runs a second ramp pair half a step on. trim_reference_v0 is the worst over ten phases and three starting states, 0.571 through the RTL engine (signoff sim of trim_reference at typical, model).

@@ -24,6 +24,8 @@ SETTLED_MV = 3.0
 LONG_SETTLE_CYCLES = 20
 # runs from a start moved to the extrapolated settled level, before the longer settle is taken
 START_SHOTS = 2
+# settling ratio a cycle beyond which the settled level is extrapolated too far to start from
+MAX_SETTLE_RATIO = 0.95
 # summing levels at the four samples, as the sampling deck prints them
 LEVELS = ("summing_first", "summing_second", "summing_third", "summing_last")
 # the line of the sampling deck that sets the summing nodes' start, and where a shift goes
@@ -154,7 +156,8 @@ def settled_shift(values, temp_c):
     The summing common mode settles by a ratio r a cycle, so the four levels L1..L4 give
     r = sqrt(d3/d1) from their steps, and the settled level L4 + d3 r/(1 - r). L1 is read
     one cycle after the start, so the start moves by the gap from L1 divided by r. None
-    where the steps do not shrink with one sign, which no such settling gives.
+    where the steps do not shrink with one sign, which no such settling gives, or shrink by
+    less than 1 - MAX_SETTLE_RATIO a cycle.
     """
     missing = [name for name in LEVELS if name not in values]
     if missing:
@@ -166,6 +169,8 @@ def settled_shift(values, temp_c):
     if not (np.all(steps > 0) or np.all(steps < 0)) or abs(steps[2]) >= abs(steps[0]):
         return None
     ratio = float(np.sqrt(steps[2] / steps[0]))
+    if ratio > MAX_SETTLE_RATIO:
+        return None
     settled = levels[3] + steps[2] * ratio / (1 - ratio)
     return float((settled - levels[0]) / ratio)
 

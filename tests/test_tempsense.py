@@ -102,6 +102,16 @@ def good_run():
             "temp_k": 233.15}
 
 
+def changed(values, change):
+    """values with each named figure set, or taken out where the change gives None."""
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    return values
+
+
 def test_a_good_run_passes():
     tempsense.check_sampled(good_run(), 0.04174566, -0.04174563, -40.0)
 
@@ -120,12 +130,7 @@ def test_a_good_run_passes():
     {"low_refp": -0.0422},
 ])
 def test_a_bad_run_fails(change):
-    values = good_run()
-    for name, value in change.items():
-        if value is None:
-            del values[name]
-        else:
-            values[name] = value
+    values = changed(good_run(), change)
     with pytest.raises(tempsense.TempsenseError):
         tempsense.check_sampled(values, 0.04174566, -0.04174563, -40.0)
 
@@ -266,15 +271,15 @@ def test_levels_that_do_not_settle_give_no_shift(levels):
     assert tempsense.settled_shift(dict(zip(tempsense.LEVELS, levels)), 27.0) is None
 
 
+def test_a_settling_too_slow_to_extrapolate_gives_no_shift():
+    assert tempsense.settled_shift(geometric(1.4, 0.2, 0.97), 27.0) is None
+    assert tempsense.settled_shift(geometric(1.4, 0.2, 0.93), 27.0) == pytest.approx(-0.2, abs=1e-9)
+
+
 @pytest.mark.parametrize("change", [{"summing_second": None}, {"summing_third": float("nan")},
                                     {"summing_last": None}])
 def test_missing_or_garbled_levels_fail(change):
-    levels = geometric(1.4, 0.2, 0.8)
-    for name, value in change.items():
-        if value is None:
-            del levels[name]
-        else:
-            levels[name] = value
+    levels = changed(geometric(1.4, 0.2, 0.8), change)
     with pytest.raises(tempsense.TempsenseError):
         tempsense.settled_shift(levels, 27.0)
 

@@ -94,6 +94,8 @@ This project's CI gives .ci/run 7200 s. The run of 04a788a did not end within it
    * - The cocotb run of the engine in eight shares of its 39 streams, and the tests on every core with pytest-xdist
      - 101 s against 315 s
 
+The run of c6a7892, with the same decks, took 5791 s here (spec check 4346 s, faults 1325 s) and did not end within 7200 s in CI, where it stopped in the planted faults after the spec check had passed; CI's runs of dcd9aca and 1d539ea had gone 4 and 16 % faster than their clean clones here, and this one at least 24 % slower. The temperature bench under fault_circuit_model ran a 20-cycle sampling run of about 117 s after every drifting one, its three corners on three of the eight cores. A drifting run is now taken again with its summing start moved to the level that its four sampled summing levels settle to (a ratio of about 0.8 a cycle under the fault), then by the secant of drift against shift, and the 20-cycle run stays for a start that both miss (design notes). In the clean-clone run of 49bf7fd the faults took 760 s against 1325 s, with every such run settled at the first shot and the same table to the last digit; the whole of .ci/run took 5645 s, of which the spec check 4738 s, against 4346 s for the same decks in the run of c6a7892 (599 CPU-minutes of runs against 548).
+
 What stands
 -----------
 

@@ -260,6 +260,8 @@ The runs add up to 572 minutes, against 481 in the run of dcd9aca: the temperatu
 
 The whole of .ci/run has 7200 s in this project's CI, and the run of 04a788a, from the same decks, did not end within it there; on this machine its clean clone took 7941 s (spec check 4822 s, faults 2776 s). Three changes, none of them to a circuit, a deck's figures or a row, took the clean-clone run of eec2b91 to 6033 s (101 minutes): the spec check took 4543 s with the same runs, the planted faults 1353 s and the tests 101 s, and every figure of the table is the same. fault_circuit moved to signoff/ota.toml (Planted faults), so the temperature bench under fault_circuit_model has four cores and runs its three corners side by side (1126, 1268 and 1351 s). Where a sampling run drifts and is run again with 20 more cycles, the longer run begins with the option set that ended the shorter one, since both have the same start and the same first cycles: in the run of 04a788a the longer runs at fast_hot, 70 °C, had first stopped twice with the option sets that had stopped the shorter run, for about 330 s (spotsigma/tempsense.py). The cocotb run of the engine is eight simulations, which `make test` runs side by side with the other tests on every core (pytest-xdist), 101 s against 315 s.
 
+The run of c6a7892, from the same decks, did not end within the 7200 s in CI either, where it stopped in the planted faults; its clean clone here had taken 5791 s (spec check 4346 s, faults 1325 s). Under fault_circuit_model every sampling run drifts, and the temperature bench now takes such a run again with its summing start moved to the level that its four sampled summing levels settle to, in place of a run with 20 more cycles (Model, trim and temperature). In the clean-clone run of 49bf7fd the planted faults took 760 s (the bench under fault_circuit_model 626, 758 and 720 s at its three corners, against 1126, 1268 and 1351 s), the same table to the last digit, and the whole of .ci/run 5645 s (94 minutes); its spec check took 4738 s against 4346 s for the same decks, and its runs summed to 599 CPU-minutes against 548, this machine's spread from run to run.
+
 In the run of dcd9aca the runs added up to 481 minutes, so on 8 cores the spec check could not end before 60 minutes; it is bound by the CPU time of the whole-circuit runs, not by their order. The specification aims at 30 minutes for CI, with no single run over 20 minutes: that needs a whole-macro cycle at about half of its 5.7 to 6.7 s of CPU time, and it is not met (signoff/pending). Over the clean-clone runs of the same whole-circuit decks the spec check took 58 minutes (ded1646, 442 minutes of runs, 4.5 to 6.4 s a cycle), 65 (dcd9aca), 69 (e7a0744) and 83 (2acb1a0, 636 minutes of runs, 8.3 to 10.1 s a cycle), and their figures were the same to the last digit, so the decks did the same work; the cause of that spread on this machine was not found. The run of 7a9367f took 4684 s. Two changes stand between it and the later runs: the dummy ring of the drawn core is 8 long devices in place of 32 (a 40 µs function run at typical, 266 s against 246 s of CPU time), and the offset bench takes a 5 ns maximum step in place of 1 ns (43.8 minutes summed over its 20 runs in the run of 7a9367f, 21.2 in that of ded1646). ngspice's default trtol of 7 in place of the 1 it takes under XSPICE, trtol 2 to 4, and trapezoidal integration all stopped runs at clock edges; trtol 7 held only with chgtol = 1e-15 and breakpoints through the supply ramp, which took back nearly all it saved (doc/attempts/ci_time.rst, and the design notes for the cause).
 
 ## Planted faults
